@@ -1,0 +1,31 @@
+* BAW resonator, modified Butterworth-Van Dyke bench model (off-macro)
+*
+* Ce includes pads and package. Qm = 1000 sets Rm from Lm at fm.
+* error_ppm scales fm by (1 + error_ppm/1e6) at fixed Cm.
+* vkick steps in series with the motional branch at tkick, which starts the
+* resonator mode itself (motional current and Cm voltage), not only the tank nodes.
+* Branch currents: i(v.xres.vterm) is the whole resonator, i(v.xres.vmot) the motional arm.
+*
+* FM TUNING
+* fm_typ is set at typical so that coarse 8, fine 64 gives 2.000 GHz in tank_ac.
+* Run: not yet tuned (first estimate from Cp = 1.75 pF).
+
+.subckt bvd a b error_ppm=0 vkick=0 tkick=20p
+.param cm_val = 60f
+.param qm = 1000
+.param fm_typ = 1.9665e9
+.param fm = {fm_typ*(1 + error_ppm*1e-6)}
+.param lm_val = {1/((2*3.14159265358979*fm)**2*cm_val)}
+.param rm_val = {2*3.14159265358979*fm*lm_val/qm}
+
+vterm a n1 dc 0
+re n1 n2 0.5
+ce n2 b 1.0p
+
+* motional arm
+vmot n2 m1 dc 0
+lm m1 m2 {lm_val}
+cm m2 m3 {cm_val}
+rm m3 m4 {rm_val}
+vk m4 b pwl(0 0 {tkick} 0 {tkick+10p} {vkick})
+.ends bvd

@@ -1,0 +1,1 @@
+"""Measurements on trimclock bench results: carrier, modes, envelope, clock edges."""

@@ -1,0 +1,61 @@
+"""Envelope growth of a kicked oscillator, and its frequency."""
+
+import numpy as np
+
+
+class EnvelopeError(Exception):
+    pass
+
+
+def zero_crossings(time, signal, rising=True):
+    """Interpolated times where the signal crosses zero in one direction."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if rising:
+        index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    else:
+        index = np.nonzero((signal[:-1] >= 0) & (signal[1:] < 0))[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def frequency(time, signal, start, stop):
+    """Mean frequency from rising zero crossings between start and stop."""
+    edges = zero_crossings(time, signal)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise EnvelopeError(f"{len(edges)} rising crossings between {start:g} and {stop:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def envelope(time, signal):
+    """Peak magnitude of each half cycle, at the time of that peak."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    sign = np.where(signal >= 0, 1, -1)
+    cuts = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    peaks_t, peaks_v = [], []
+    for a, b in zip(cuts[:-1], cuts[1:]):
+        piece = np.abs(signal[a:b])
+        if len(piece) == 0:
+            continue
+        k = int(np.argmax(piece))
+        peaks_t.append(time[a + k])
+        peaks_v.append(piece[k])
+    return np.array(peaks_t), np.array(peaks_v)
+
+
+def growth_tau(time, signal, start, stop):
+    """Time constant of exp(t/tau) fitted to the envelope between start and stop.
+
+    Negative for a decaying envelope.
+    """
+    peaks_t, peaks_v = envelope(time, signal)
+    keep = (peaks_t >= start) & (peaks_t <= stop) & (peaks_v > 0)
+    if keep.sum() < 10:
+        raise EnvelopeError(f"{keep.sum()} envelope points between {start:g} and {stop:g} s")
+    slope, _ = np.polyfit(peaks_t[keep], np.log(peaks_v[keep]), 1)
+    if slope == 0:
+        raise EnvelopeError("flat envelope")
+    return 1.0 / slope

@@ -1,0 +1,158 @@
+"""Figures of each bench from the files its deck wrote.
+
+Run as `python3 -m meas.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR.
+Every figure is printed as `name = value`. Any missing or unreadable file is an error.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import carrier, clock, envelope
+from .spicedata import DataError, read_tran, tank_admittance
+
+COARSE_CODES = 17
+FINE_CODES = 129
+SUPPLIES_MV = (1710, 1750, 1800, 1850, 1890)
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def carrier_of(path):
+    frequency, total, _ = tank_admittance(path)
+    return carrier.carrier(frequency, total, frequency[0], frequency[-1])
+
+
+def tank_ac(folder):
+    frequencies = []
+    for code in range(COARSE_CODES):
+        f_log, y_log, _ = tank_admittance(folder / f"tank_log_{code}")
+        f_lin, y_lin, _ = tank_admittance(folder / f"tank_lin_{code}")
+        f_nar, y_nar, y_res = tank_admittance(folder / f"tank_narrow_{code}")
+        rough = carrier.carrier(f_lin, y_lin)
+        fine = carrier.carrier(f_nar, y_nar, f_nar[0], f_nar[-1])
+        if abs(fine / rough - 1) > 1e-6:
+            raise carrier.CarrierError(f"code {code}: narrow root {fine:.1f} Hz disagrees with {rough:.1f} Hz")
+        frequencies.append(fine)
+        emit("modes", carrier.count_modes(f_log, y_log))
+        emit("gm_ratio", carrier.conductance_ratio(f_nar, y_nar - y_res, y_res, fine))
+        emit(f"carrier_c{code}_hz", fine)
+    mid = frequencies[8]
+    emit("coarse_up_ppm", carrier.ppm(frequencies[0], mid))
+    emit("coarse_down_ppm", -carrier.ppm(frequencies[16], mid))
+    for step in carrier.steps_ppm(frequencies, mid):
+        emit("coarse_step_ppm", step)
+    for code in range(COARSE_CODES):
+        f_log, y_log, _ = tank_admittance(folder / f"tank7_log_{code}")
+        emit("modes_isel7", carrier.count_modes(f_log, y_log))
+
+
+def fine_sweep(folder, coarse):
+    return [carrier_of(folder / f"fine_{coarse * 1000 + code}") for code in range(FINE_CODES)]
+
+
+def fine_ac(folder):
+    for coarse in (0, 8, 16):
+        frequencies = fine_sweep(folder, coarse)
+        for step in carrier.steps_ppm(frequencies, frequencies[64]):
+            emit("fine_step_ppm", step)
+    for coarse in range(COARSE_CODES):
+        low = carrier_of(folder / f"fine_{coarse * 1000}")
+        high = carrier_of(folder / f"fine_{coarse * 1000 + 128}")
+        emit("fine_span_ppm", (low - high) / low * 1e6)
+
+
+def fine_mid(folder):
+    frequencies = fine_sweep(folder, 8)
+    for step in carrier.steps_ppm(frequencies, frequencies[64]):
+        emit("fine_step_ppm", step)
+    emit("fine_span_ppm", (frequencies[0] - frequencies[128]) / frequencies[0] * 1e6)
+
+
+def pushing(folder):
+    frequencies = [carrier_of(folder / f"push_{mv}") for mv in SUPPLIES_MV]
+    for mv, f in zip(SUPPLIES_MV, frequencies):
+        emit(f"carrier_{mv}mv_hz", f)
+    emit("pushing_ppm", carrier.spread_ppm(frequencies))
+
+
+def startup(folder, start=100e-9, stop=400e-9):
+    time, (tank,) = read_tran(folder / "startup_wave", 1)
+    f = envelope.frequency(time, tank, start, stop)
+    if abs(f / 2e9 - 1) > 0.01:
+        raise envelope.EnvelopeError(f"growing signal at {f:.4g} Hz, not within 1% of 2 GHz")
+    emit("startup_frequency_hz", f)
+    emit("tau_ns", envelope.growth_tau(time, tank, start, stop) * 1e9)
+
+
+def supply_voltage():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise DataError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def system(folder, settle=10e-9):
+    vdd = supply_voltage()
+    time, (tank, out, supply_current) = read_tran(folder / "system_wave", 3)
+    stop = time[-1]
+    f_carrier = envelope.frequency(time, tank, settle, stop)
+    if not clock.full_swing(time, out, vdd, settle, stop):
+        raise clock.ClockError("clk_out does not swing rail to rail")
+    f_out, edges = clock.edge_frequency(time, out, vdd / 2, settle, stop)
+    emit("fcarrier_mhz", f_carrier / 1e6)
+    emit("fout_mhz", f_out / 1e6)
+    emit("divide_ratio", f_carrier / f_out)
+    # Whole output periods, so the average holds every switching event once.
+    emit("idd_ma", -clock.average(time, supply_current, edges[0], edges[-1]) * 1e3)
+
+
+def bias_start(folder):
+    time, (fast, slow) = read_tran(folder / "bias_start_wave", 2)
+    # Sensed currents flow into the core, so they read positive.
+    emit("settle_us", clock.settle_time(time, fast, 1e-6, 0.05, 5e-6) * 1e6)
+    emit("settle_us", clock.settle_time(time, slow, 1e-3, 0.05, 5e-6) * 1e6)
+
+
+def steady(folder):
+    time, (tank, motional) = read_tran(folder / "steady_wave", 2)
+    _, tank_peaks = envelope.envelope(time, tank)
+    _, cm_peaks = envelope.envelope(time, motional)
+    if len(tank_peaks) < 10 or len(cm_peaks) < 10:
+        raise envelope.EnvelopeError("too few cycles in the steady window")
+    tank_amplitude = float(np.mean(tank_peaks))
+    cm_amplitude = float(np.mean(cm_peaks))
+    emit("tank_amplitude_v", tank_amplitude)
+    emit("cm_amplitude_v", cm_amplitude)
+    # A step V in the motional arm leaves V Cp/(Cm + Cp) on Cm and V Cm/(Cm + Cp) on the tank.
+    emit("vkick_v", tank_amplitude + cm_amplitude)
+
+
+BENCHES = {
+    "tank_ac": tank_ac, "fine_ac": fine_ac, "fine_mid": fine_mid, "pushing": pushing,
+    "startup": startup, "system": system, "bias_start": bias_start, "steady": steady,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no folder and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](Path(folder))
+    except (DataError, carrier.CarrierError, envelope.EnvelopeError, clock.ClockError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

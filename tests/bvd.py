@@ -1,0 +1,28 @@
+"""Analytic BVD tank admittances for the measurement tests."""
+
+import numpy as np
+
+CM = 60e-15
+CE = 1.0e-12
+FM = 1.9665e9
+
+
+def resonator(frequency, cm=CM, ce=CE, fm=FM, qm=1000.0, re=0.5):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    lm = 1 / ((2 * np.pi * fm) ** 2 * cm)
+    rm = 2 * np.pi * fm * lm / qm
+    motional = 1 / (rm + 1j * omega * lm + 1 / (1j * omega * cm))
+    inner = motional + 1j * omega * ce
+    return 1 / (re + 1 / inner)
+
+
+def chip(frequency, capacitance=0.75e-12, conductance=-2e-3):
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return conductance + 1j * omega * capacitance
+
+
+def write_ac(path, frequency, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, np.real(vector), np.imag(vector)]
+    np.savetxt(path, np.column_stack(columns))
