@@ -1,0 +1,49 @@
+.subckt coarse_unit vdd vss res_p res_n vbank code side=3.88
+
+* TANK CAPACITORS
+* Bottom plate (c1) on the tank, so its substrate parasitic stays off the switched node
+xcap_p plate_p res_p sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xcap_n plate_n res_n sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+
+* SWITCH
+xswitch plate_p code plate_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PLATE BIAS
+* Pull-downs set the plates at 0 when on, so the switch gets the full gate drive
+xdown_p plate_p code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdown_n plate_n code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Off holders sit below threshold at 0.8 V, which holds the plates at vbank with almost no loss
+xhold_p plate_p code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_n plate_n code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends coarse_unit
+
+.subckt coarse_bank vdd vss res_p res_n vbank coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
+
+* SWITCHED UNITS
+xunit0 vdd vss res_p res_n vbank coarse0 coarse_unit side=3.71
+xunit1 vdd vss res_p res_n vbank coarse1 coarse_unit side=3.73
+xunit2 vdd vss res_p res_n vbank coarse2 coarse_unit side=3.76
+xunit3 vdd vss res_p res_n vbank coarse3 coarse_unit side=3.78
+xunit4 vdd vss res_p res_n vbank coarse4 coarse_unit side=3.80
+xunit5 vdd vss res_p res_n vbank coarse5 coarse_unit side=3.82
+xunit6 vdd vss res_p res_n vbank coarse6 coarse_unit side=3.85
+xunit7 vdd vss res_p res_n vbank coarse7 coarse_unit side=3.87
+xunit8 vdd vss res_p res_n vbank coarse8 coarse_unit side=3.89
+xunit9 vdd vss res_p res_n vbank coarse9 coarse_unit side=3.92
+xunit10 vdd vss res_p res_n vbank coarse10 coarse_unit side=3.94
+xunit11 vdd vss res_p res_n vbank coarse11 coarse_unit side=3.97
+xunit12 vdd vss res_p res_n vbank coarse12 coarse_unit side=3.99
+xunit13 vdd vss res_p res_n vbank coarse13 coarse_unit side=4.01
+xunit14 vdd vss res_p res_n vbank coarse14 coarse_unit side=4.04
+xunit15 vdd vss res_p res_n vbank coarse15 coarse_unit side=4.06
+
+* FIXED TANK MIM
+xfixed_p0 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_n0 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_p1 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_n1 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_p2 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_n2 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_p3 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_n3 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+.ends coarse_bank
