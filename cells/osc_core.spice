@@ -12,8 +12,9 @@ xrgp gate_p res_p vss sky130_fd_pr__res_high_po_1p41 l=4.4
 xrgn gate_n res_n vss sky130_fd_pr__res_high_po_1p41 l=4.4
 
 * CURRENT SOURCES
-xpp src_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.25 nf=50 ad=10.875 as=11.31 pd=89.5 ps=93.08
-xpn src_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=0.25 nf=50 ad=10.875 as=11.31 pd=89.5 ps=93.08
+xpp src_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
+xpn src_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
+* Kept narrow because its drain junction on the tank follows vdd.
 xcp res_p pcasc src_p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 xcn res_n pcasc src_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 .ends osc_core
