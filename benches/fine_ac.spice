@@ -10,6 +10,17 @@ iprobe res_n res_p dc 0 ac 1
 save res_p res_n v.xres.vterm#branch
 let hi = @vsup[dc]
 
+* LOOP VECTORS
+* Made before the first analysis so that they live in the const plot. A vector made
+* after an ac belongs to that ac's plot and is gone once the next ac runs.
+let c = 0
+let f = 0
+let j = 0
+let n = 0
+let full = 0
+let ends = 0
+let fcenter = 0
+
 * CLEAR CODES
 let i = 0
 while i < 16

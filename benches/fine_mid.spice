@@ -7,6 +7,14 @@ iprobe res_n res_p dc 0 ac 1
 .control
 save res_p res_n v.xres.vterm#branch
 let hi = @vsup[dc]
+
+* LOOP VECTORS
+* Made before the first analysis so that they live in the const plot. A vector made
+* after an ac belongs to that ac's plot and is gone once the next ac runs.
+let f = 0
+let j = 0
+let n = 0
+let fcenter = 0
 let c = 8
 
 * FINE 0

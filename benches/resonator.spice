@@ -8,12 +8,13 @@
 *
 * FM TUNING
 * fm_typ is set at typical so that coarse 8, fine 64 gives 2.000 GHz in tank_ac.
-* Run: not yet tuned (first estimate from Cp = 1.75 pF).
+* Tuned from an AC run of the whole macro at typical, coarse 8, fine 64 (the carrier
+* finder of tank_ac): 2.000957 GHz at fm = 1.9665 GHz, so fm was scaled by 2/2.000957.
 
 .subckt bvd a b error_ppm=0 vkick=0 tkick=20p
 .param cm_val = 60f
 .param qm = 1000
-.param fm_typ = 1.9665e9
+.param fm_typ = 1.965559e9
 .param fm = {fm_typ*(1 + error_ppm*1e-6)}
 .param lm_val = {1/((2*3.14159265358979*fm)**2*cm_val)}
 .param rm_val = {2*3.14159265358979*fm*lm_val/qm}

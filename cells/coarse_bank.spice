@@ -38,12 +38,12 @@ xunit14 vdd vss res_p res_n vbank coarse14 coarse_unit side=4.04
 xunit15 vdd vss res_p res_n vbank coarse15 coarse_unit side=4.06
 
 * FIXED TANK MIM
-xfixed_p0 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_n0 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_p1 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_n1 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_p2 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_n2 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_p3 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xfixed_n3 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xfixed_p0 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_n0 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_p1 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_n1 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_p2 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_n2 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_p3 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+xfixed_n3 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
 .ends coarse_bank
