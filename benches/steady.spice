@@ -1,5 +1,6 @@
-steady: long run of the whole macro at mid code to record its steady swing
-* Starts from the current record and runs 1 us, about six amplitude time constants.
+steady: the whole macro at mid code, run from the current record to renew it
+* Starts from the recorded kick and runs 250 ns, about one and a half amplitude time
+* constants, then keeps the last 20 ns. Repeat while the recorded swing still moves.
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/resonator.spice
 .include $ROOT/benches/steady_state.spice
@@ -8,7 +9,7 @@ xres res_p res_n bvd vkick={vkick_ss} tkick=20p
 
 .control
 save res_p res_n xres.m2 xres.m3
-tran 2p 1u 0.98u 2p
+tran 2p 250n 230n 2p
 wrdata steady_wave v(res_p,res_n) v(xres.m2,xres.m3)
 echo "steady_done = 1"
 .endc

@@ -1,0 +1,27 @@
+CONFIG := signoff/trimclock.toml
+PYTHON ?= python3
+
+.PHONY: test pytest signoff sim steady harness clean
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# Whole macro at typical, 100 carrier cycles from the recorded steady state
+sim:
+	signoff sim $(CONFIG) system --corner typical --samples 0
+
+# Long runs that record each corner's steady swing into benches/steady_state.spice
+steady:
+	signoff sim benches/long.toml steady --corner typical --samples 0
+	$(PYTHON) tools/record_steady.py build/signoff/long.sim.steady/spec/steady
+
+harness:
+	$(PYTHON) tools/gen_harness.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,185 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first build. Each finding below names the
+case that failed, the fix taken into the plan, and the bench or row in this repository that
+covers it. Where that bench or row is not built yet, the finding is listed in
+``signoff/pending`` under the part it waits for.
+
+First review
+------------
+
+Found by hand calculation against the plan, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Cc = 0.3 pF with R = 40 kohm puts the coupling corner at 13 MHz. Below the carrier the
+       tank is a plain capacitor and the pair latches in about 1 ns, then relaxes at 70 to 90 MHz.
+     - high
+     - Corner near 300 MHz (Cc 0.25 pF MIM, R 1.3 kohm res_high_po), gm x R near 15, R of the
+       same resistor as the beta multiplier.
+     - ``single_mode``, ``single_mode_isel7`` (tank_ac, 200 points a decade), ``startup_tau``
+       (growth checked at the carrier), doc/tank_admittance.md.
+   * - 2
+     - A 2.15 pF tank needs over 3.9 mS of negative conductance, more than a latch-free pair gives
+       from 0.75 mA a branch.
+     - high
+     - Cchip about 0.7 pF at mid code, ratio checked at every coarse code.
+     - ``gm_ratio``, ``gm_ratio_mismatch`` (tank_ac).
+   * - 3
+     - The capacitor corners move the untrimmed carrier by about 1000 ppm, more than the banks
+       reach for a resonator error of 1000 ppm.
+     - high
+     - The trim row is absolute. Band units of about 1000 ppm (second review, 12) add the reach.
+     - ``trim_residual`` (model, not built yet).
+   * - 4
+     - fail was raised when the coarse search ended on code 0 or 16, which the fine bank still
+       trims.
+     - medium
+     - An end code is a normal coarse result. fail only when the fine search ends on an end code
+       and the count is still off by more than half a step plus one count.
+     - ``rtl_bench`` (not built yet).
+   * - 5
+     - A kick on the tank nodes puts only about 3% into the resonator mode, so a fit from t = 0
+       reads a true 91 ns as 540 ns.
+     - medium
+     - The kick steps a source in the motional arm, which sets the motional current and the Cm
+       voltage. The steady state is restored the same way.
+     - ``startup_tau``, ``system`` rows, tests/test_envelope.py.
+   * - 6
+     - A switch junction in series with the coarse MIM makes the step grow faster than the MIM,
+       so the step ratio between slow_cold and fast_hot reaches 9%.
+     - medium
+     - Small switch junction against the MIM, fixed MIM sized from the measured step ratio.
+     - ``coarse_step``, ``coarse_range_up``, ``coarse_range_down`` at every corner.
+   * - 7
+     - A 500 MHz controller bench and 400 ns start-up runs of the whole macro do not fit the CI
+       time that the plan stated.
+     - high
+     - The controller bench runs at the prescaler's output rate. Run times are measured and
+       stated in the README.
+     - README, CI wall time.
+   * - 8
+     - The pushing allotment of 2.8 fF is 20.6 ppm at fast_hot.
+     - high
+     - Pushing budgeted at fast_hot, 1.7 fF in all.
+     - ``pushing`` at every corner.
+   * - 9
+     - A minimum fine switch leaves C1 partly unshorted, the step falls to 1.35 ppm at coarse 16.
+     - medium
+     - Switch of about 2 um, capacitor type chosen for the smallest corner move.
+     - ``fine_step``, ``fine_span``, ``fine_step_mismatch``.
+   * - 10
+     - Im(Y) also crosses zero just above fs with Re(Y) positive, and a coarse log sweep can take
+       that root.
+     - medium
+     - The carrier is the rising zero with Re(Y) negative between 1.9 and 2.1 GHz, from a 1 MHz
+       linear sweep and a narrow one around it.
+     - tests/test_carrier.py, every AC row.
+
+Second review
+-------------
+
+Rows 11 to 14 and 20 to 24 were found by reading and calculation, rows 15 to 19, 25 and 26 by
+simulating the first core, bias and dividers with stand-in banks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - In the product ref_clk has no edges, so a synchronous code_load never happens and the
+       fused codes are never restored.
+     - high
+     - While code_load is high the bank codes are decoded straight from the fuse inputs.
+     - ``rtl_bench`` case with ref_clk stopped (not built yet).
+   * - 12
+     - The corners move the untrimmed carrier by up to 1800 ppm, which 16 coarse steps of at most
+       150 ppm cannot cover.
+     - high
+     - Four band units of about 1000 ppm, searched before the coarse code.
+     - Band units are not built yet. ``trim_residual`` (not built yet).
+   * - 13
+     - The system bench borrowed typical's swing at every corner.
+     - medium
+     - Each corner starts from its own recorded steady state.
+     - ``system``. Only typical is recorded so far, listed in pending.
+   * - 14
+     - At isel 7 the low-frequency differential mode can grow near 470 MHz.
+     - high
+     - Nyquist count at isel 5 and 7.
+     - ``single_mode``, ``single_mode_isel7``.
+   * - 15
+     - The first cml_div2 never divides, its latch loop gain is below one.
+     - high
+     - Latch pairs sized for a loop gain of at least 2 at slow_cold.
+     - ``divide_ratio`` (system), doc/failures/divider.md.
+   * - 16
+     - The first core pushed 49 ppm at typical because its PMOS source sat in triode.
+     - high
+     - Sources with headroom at 1.71 V and a long cascode.
+     - ``pushing``.
+   * - 17
+     - bias_start read 0 us on both ramps, so it never showed a case that needs the start-up.
+     - medium
+     - A run with the injector removed must find a case where the loop stays off.
+     - ``bias_startup``. The run without injector is not made yet, listed in pending.
+   * - 18
+     - The start-up fit from 100 to 400 ns reads the limiter, not the growth.
+     - medium
+     - Fit only the exponential part, after 20 ns and below a third of the final swing.
+     - ``startup_tau``. The narrowed fit is not built yet, listed in pending.
+   * - 19
+     - The swing is about half of the planned 0.8 V differential.
+     - medium
+     - The divider works from about 0.1 V on each tank node.
+     - ``system``. The divider swing row is not built yet.
+   * - 20
+     - With band units the slow_cold worst-case tank is 2.14 pF, where a core sized for 2.3 gives
+       about 1.8.
+     - high
+     - Size for 2.3 at band 2, coarse 16, fine 128 at slow_cold.
+     - ``gm_ratio``. The heaviest-tank row waits for the band units.
+   * - 21
+     - The lightest tank has the least damping of the low-frequency mode.
+     - high
+     - Count modes at the lightest and heaviest tanks as well.
+     - Waits for the band units, listed in pending.
+   * - 22
+     - Band switches that are on push through their Ron.
+     - medium
+     - On-state Q of about 45 at fast_hot, or lower plates at vss when on.
+     - ``pushing``. The coarse units already pull their plates to vss when on.
+   * - 23
+     - A band step below 810 ppm was asked for, which a 900 to 1000 ppm step fails.
+     - medium
+     - Each band step between 850 and 1400 ppm.
+     - Waits for the band units.
+   * - 24
+     - A start while code_load is high runs a search on loaded codes.
+     - medium
+     - The load has priority, start is ignored and a load during a trim ends it with fail.
+     - ``rtl_bench`` (not built yet).
+   * - 25
+     - Off-state bias paths that stay on load vbank, and the fine steps ran from 0.7 to 14 ppm.
+     - high
+     - The bias device is off while its unit is on, and vbank is stiff.
+     - ``fine_step`` at every code, ``fine_step_mismatch``.
+   * - 26
+     - The widened divider needs 0.3 V on each input at fast_hot, more than the tank gives.
+     - high
+     - Latch self-oscillation near 2 GHz, a CML preamplifier inside 0.8 mA.
+     - ``divide_ratio``. The divider bench and its swing row are not built yet.

@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import record_steady  # noqa: E402
+from meas.envelope import EnvelopeError  # noqa: E402
+from meas.spicedata import DataError  # noqa: E402
+
+
+def write_steady(folder, tank, motional):
+    folder.mkdir(parents=True)
+    time = np.arange(0, 20e-9, 2e-12)
+    phase = 2 * np.pi * 2e9 * time
+    columns = [time, tank * np.sin(phase), time, -motional * np.sin(phase)]
+    np.savetxt(folder / "steady_wave", np.column_stack(columns))
+
+
+def test_kick_is_tank_plus_cm_amplitude(tmp_path):
+    write_steady(tmp_path / "typical", 0.42, 11.9)
+    write_steady(tmp_path / "fast_hot", 0.30, 8.0)
+    output = tmp_path / "steady_state.spice"
+    kicks = record_steady.record(tmp_path, output)
+    assert kicks["typical"] == pytest.approx(12.32, rel=2e-3)
+    assert kicks["fast_hot"] == pytest.approx(8.30, rel=2e-3)
+    text = output.read_text()
+    params = dict(line.split()[1::2] for line in text.splitlines() if line.startswith(".param vkick_") and "?" not in line)
+    assert float(params["vkick_fast"]) == pytest.approx(8.30, rel=2e-3)
+    assert float(params["vkick_slow"]) == pytest.approx(12.32, rel=2e-3)
+    assert "typical's kick used instead: slow_cold" in text
+
+
+def test_missing_typical_or_garbled_run_fails(tmp_path):
+    write_steady(tmp_path / "slow_cold", 0.4, 11.0)
+    with pytest.raises(EnvelopeError):
+        record_steady.record(tmp_path, tmp_path / "out.spice")
+    (tmp_path / "typical").mkdir()
+    (tmp_path / "typical" / "steady_wave").write_text("0 0.1 0\nnot numbers\n")
+    with pytest.raises(DataError):
+        record_steady.record(tmp_path, tmp_path / "out.spice")
