@@ -1,7 +1,7 @@
 CONFIG := signoff/trimclock.toml
 PYTHON ?= python3
 
-.PHONY: test pytest signoff sim steady harness clean
+.PHONY: test pytest signoff sim steady startup harness clean
 
 test: pytest signoff
 
@@ -19,6 +19,10 @@ sim:
 steady:
 	signoff sim benches/long.toml steady --corner typical --samples 0
 	$(PYTHON) tools/record_steady.py build/signoff/long.sim.steady/spec/steady
+
+# Start-up from a 10 mV kick at every corner, over an hour a corner, too long for CI
+startup:
+	signoff sim benches/long.toml startup --samples 0
 
 harness:
 	$(PYTHON) tools/gen_harness.py

@@ -47,7 +47,9 @@ cdiv_slow ncml_slow 0 0.2p
 
 .control
 save vsense_fast#branch vsense_slow#branch
-tran 10n 1.04m 0 10n
+* A 50 ns step resolves the microsecond settling of the bias, and the idle tank has no
+* faster motion of its own because the bench leaves the resonator out.
+tran 10n 1.04m 0 50n
 wrdata bias_start_wave i(vsense_fast) i(vsense_slow)
 echo "bias_start_done = 1"
 .endc
