@@ -118,14 +118,18 @@ def bias_start(folder):
     emit("settle_us", clock.settle_time(time, slow, 1e-3, 0.05, 5e-6) * 1e6)
 
 
-def steady(folder):
+def steady_amplitudes(folder):
+    """Mean peak of the tank and of the Cm voltage over the steady bench's window."""
     time, (tank, motional) = read_tran(folder / "steady_wave", 2)
     _, tank_peaks = envelope.envelope(time, tank)
     _, cm_peaks = envelope.envelope(time, motional)
     if len(tank_peaks) < 10 or len(cm_peaks) < 10:
-        raise envelope.EnvelopeError("too few cycles in the steady window")
-    tank_amplitude = float(np.mean(tank_peaks))
-    cm_amplitude = float(np.mean(cm_peaks))
+        raise envelope.EnvelopeError(f"{folder}: too few cycles in the steady window")
+    return float(np.mean(tank_peaks)), float(np.mean(cm_peaks))
+
+
+def steady(folder):
+    tank_amplitude, cm_amplitude = steady_amplitudes(folder)
     emit("tank_amplitude_v", tank_amplitude)
     emit("cm_amplitude_v", cm_amplitude)
     # A step V in the motional arm leaves V Cp/(Cm + Cp) on Cm and V Cm/(Cm + Cp) on the tank.

@@ -5,23 +5,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import envelope  # noqa: E402
-from meas.spicedata import DataError, read_tran  # noqa: E402
+from meas.post import steady_amplitudes  # noqa: E402
+from meas.spicedata import DataError  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
-
-
-def amplitudes(folder):
-    time, (tank, motional) = read_tran(folder / "steady_wave", 2)
-    _, tank_peaks = envelope.envelope(time, tank)
-    _, cm_peaks = envelope.envelope(time, motional)
-    if len(tank_peaks) < 10 or len(cm_peaks) < 10:
-        raise envelope.EnvelopeError(f"{folder}: too few cycles in the steady window")
-    return float(np.mean(tank_peaks)), float(np.mean(cm_peaks))
 
 
 def record(runs, output):
@@ -31,7 +21,7 @@ def record(runs, output):
         folder = runs / corner
         if not (folder / "steady_wave").exists():
             continue
-        tank, cm = amplitudes(folder)
+        tank, cm = steady_amplitudes(folder)
         # A step V in the motional arm leaves V Cp/(Cm + Cp) on Cm and V Cm/(Cm + Cp) on the tank.
         kicks[corner] = tank + cm
         lines.append(f"* {corner}: tank {tank:.4f} V peak differential, Cm {cm:.3f} V peak")
