@@ -53,7 +53,7 @@ Found by hand calculation against the plan, with no simulation.
      - medium
      - The kick steps a source in the motional arm, which sets the motional current and the Cm
        voltage. The steady state is restored the same way.
-     - ``startup_tau``, ``system`` rows, tests/test_envelope.py.
+     - ``startup_tau`` (make startup, too long for CI), ``system`` rows, tests/test_envelope.py.
    * - 6
      - A switch junction in series with the coarse MIM makes the step grow faster than the MIM,
        so the step ratio between slow_cold and fast_hot reaches 9%.
