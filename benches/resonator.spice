@@ -7,14 +7,17 @@
 * Branch currents: i(v.xres.vterm) is the whole resonator, i(v.xres.vmot) the motional arm.
 *
 * FM TUNING
-* fm_typ is set at typical so that coarse 8, fine 64 gives 2.000 GHz in tank_ac.
-* Tuned from an AC run of the whole macro at typical, coarse 8, fine 64 (the carrier
-* finder of tank_ac): 2.000957 GHz at fm = 1.9665 GHz, so fm was scaled by 2/2.000957.
+* fm_typ is set at typical so that coarse 8, fine 64 runs at 2.000 GHz.
+* First tuned by AC (tank_ac's carrier finder): 2.000957 GHz at fm = 1.9665 GHz, so fm
+* became 1.965559 GHz. The system bench then ran 510 ppm low (clk_out 499.745 MHz). The
+* oscillation at 0.5 V differential sits below the small-signal carrier, and trapezoidal
+* integration at 2 ps lowers it by about 50 ppm by calculation, so fm was raised by
+* 2000/1998.98. The AC carrier at mid code now sits about 510 ppm above 2 GHz.
 
 .subckt bvd a b error_ppm=0 vkick=0 tkick=20p
 .param cm_val = 60f
 .param qm = 1000
-.param fm_typ = 1.965559e9
+.param fm_typ = 1.966562e9
 .param fm = {fm_typ*(1 + error_ppm*1e-6)}
 .param lm_val = {1/((2*3.14159265358979*fm)**2*cm_val)}
 .param rm_val = {2*3.14159265358979*fm*lm_val/qm}
