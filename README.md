@@ -119,6 +119,11 @@ four other runs shared the machine's 8 cores.
 | steady (250 ns of the whole macro, without KLU and noopiter) | 67 min 26 s |
 | startup (400 ns of the whole macro) | 2 h 6 min (115 CPU-minutes), run E |
 
+Run A, the whole of `.ci/run`, took 73 minutes of wall time on 8 cores (435 CPU-minutes), with
+fine_ac cut off at 30 minutes a corner. With the raised time-outs we expect about 80 minutes,
+far over the 30 minutes that CI aims at and inside its 120-minute limit. This was not rerun
+after the time-outs were raised.
+
 The 128 fine units dominate every run of the whole macro. On a 1 ns transient the bank's
 512 transistors and 1280 vpp capacitor models took about ten times as long as the rest of the
 macro. The 400 ns start-up run is therefore a make target (`make startup`, in
