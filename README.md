@@ -61,7 +61,8 @@ have since been raised. Run B is `signoff sim ... fine_ac --corner typical` on t
 and run C is the files that run A's fine_ac had written at slow_cold and fast_hot before the
 time-out, read with the bench's own post-processing (coarse 0 and 8, and the span at the coarse
 codes reached). Run D is the system bench at typical after the resonator was retuned for the
-large-signal carrier (see `benches/resonator.spice`).
+large-signal carrier (see `benches/resonator.spice`). Run F is `signoff sim ... fine_ac` at
+fast_hot (complete) and slow_cold (read while still running) on commit f1cde62.
 
 | Row | Limit | Figure | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -77,6 +78,8 @@ large-signal carrier (see `benches/resonator.spice`).
 | fine_step | 1.4 to 2.8 ppm | 1.70 to 1.99 ppm (slow_cold), 1.96 to 2.48 ppm (fast_hot) | coarse 0 and 8, part of 16 | C | within the limit where run |
 | fine_span | at least 180 ppm | 222 ppm | typical, coarse 16 | B | met at typical |
 | fine_span | at least 180 ppm | 223 ppm (slow_cold, coarse 0 to 7), 254 ppm (fast_hot, coarse 0 to 15) | | C | within the limit where run |
+| fine_step | 1.4 to 2.8 ppm | 1.93 to 2.48 ppm, span 250 ppm at least | fast_hot, every code | F | met |
+| fine_step | 1.4 to 2.8 ppm | 1.48 to 1.99 ppm, span 194 ppm at least | slow_cold, coarse 0, 8 and 92 codes of 16, spans at coarse 0 to 15 | F | within the limit where run |
 | fine_step_mismatch | 1.4 to 2.8 ppm | 1.86 to 2.09 ppm | typical, 8 samples | A | met |
 | fine_step_stretch | at most 2.0 ppm | 2.26 ppm | typical | B | stretch, missed |
 | pushing | at most 20 ppm | 28.1 ppm (15.8 typical, 11.1 slow_cold) | fast_hot | A | pending |
