@@ -24,7 +24,7 @@ Found by hand calculation against the plan, with no simulation.
      - Cc = 0.3 pF with R = 40 kohm puts the coupling corner at 13 MHz. Below the carrier the
        tank is a plain capacitor and the pair latches in about 1 ns, then relaxes at 70 to 90 MHz.
      - high
-     - Corner near 300 MHz (Cc 0.25 pF MIM, R 1.3 kohm res_high_po), gm x R near 15, R of the
+     - Corner near 300 MHz (11 x 11.2 um MIM, res_high_po 1.41 x 4.4 um), R of the
        same resistor as the beta multiplier.
      - ``single_mode``, ``single_mode_isel7`` (tank_ac, 200 points a decade), ``startup_tau``
        (growth checked at the carrier), doc/tank_admittance.md.

@@ -20,7 +20,7 @@ the banks at production test against the tester's reference clock.
 
 | Cell | Function | Supply current at typical (schematic) |
 |---|---|---|
-| osc_core | nfet_01v8_lvt pair, 0.25 pF MIM from each gate to the opposite drain, 1.3 kohm res_high_po from each gate to its own drain, a cascoded PMOS source per branch | 1.5 mA |
+| osc_core | nfet_01v8_lvt pair, 11 x 11.2 um MIM from each gate to the opposite drain, res_high_po 1.41 x 4.4 um from each gate to its own drain, a cascoded PMOS source per branch | 1.5 mA |
 | bias | Cascoded beta multiplier with start-up, core current of 250 uA x (isel + 1), CML tail reference, vcmin and vbank | about 0.1 mA |
 | coarse_bank | 16 differential MIM units of 3.71 to 4.06 um a side with an NMOS switch between their lower plates, and the fixed tank MIM | none |
 | fine_bank | 128 split-capacitor units, three vpp fingers as C0 and two as C1 on each side, a 2.2 um switch across C1 and a PMOS off-state holder | none |

@@ -1,7 +1,8 @@
 # Tank admittance
 
-Each gate of the pair is tied to its own drain through 1.3 kohm of res_high_po and coupled to
-the opposite drain through a 0.25 pF MIM. The coupling corner sits near 300 MHz, so the pair is
+Each gate of the pair is tied to its own drain through res_high_po (1.41 x 4.4 um) and coupled
+to the opposite drain through an 11 x 11.2 um MIM. The coupling corner sits near 300 MHz (the
+low-frequency zero of Im(Y) in the table below is at 330 to 340 MHz), so the pair is
 diode-connected at DC and the chip side only turns negative well above any latch or relaxation
 frequency.
 
