@@ -17,7 +17,7 @@ sim:
 
 # Long runs that record each corner's steady swing into benches/steady_state.spice
 steady:
-	signoff sim benches/long.toml steady --corner typical --samples 0
+	signoff sim benches/long.toml steady --samples 0
 	$(PYTHON) tools/record_steady.py build/signoff/long.sim.steady/spec/steady
 
 # Start-up from a 10 mV kick at every corner, over an hour a corner, too long for CI

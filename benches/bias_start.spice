@@ -9,7 +9,7 @@ rpad_fast pad_fast vdd_fast 1
 vsense_fast vdd_fast core_fast 0
 xbias_fast vdd_fast 0 vdd_fast 0 vdd_fast pbias_fast pcasc_fast vbank_fast ncml_fast vcmin_fast bias
 xcore_fast core_fast 0 p_fast n_fast pbias_fast pcasc_fast osc_core
-xcoarse_fast vdd_fast 0 p_fast n_fast vbank_fast
+xcoarse_fast vdd_fast 0 p_fast n_fast vbank_fast vdd_fast vdd_fast 0 0
 + vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast 0 0 0 0 0 0 0 0 coarse_bank
 xfine_fast vdd_fast 0 p_fast n_fast vbank_fast
 + vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast vdd_fast
@@ -30,7 +30,7 @@ rpad_slow pad_slow vdd_slow 1
 vsense_slow vdd_slow core_slow 0
 xbias_slow vdd_slow 0 vdd_slow 0 vdd_slow pbias_slow pcasc_slow vbank_slow ncml_slow vcmin_slow bias
 xcore_slow core_slow 0 p_slow n_slow pbias_slow pcasc_slow osc_core
-xcoarse_slow vdd_slow 0 p_slow n_slow vbank_slow
+xcoarse_slow vdd_slow 0 p_slow n_slow vbank_slow vdd_slow vdd_slow 0 0
 + vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow 0 0 0 0 0 0 0 0 coarse_bank
 xfine_slow vdd_slow 0 p_slow n_slow vbank_slow
 + vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow vdd_slow

@@ -17,7 +17,24 @@ xhold_p plate_p code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 xhold_n plate_n code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends coarse_unit
 
-.subckt coarse_bank vdd vss res_p res_n vbank coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
+.subckt band_unit vdd vss res_p res_n vbank code side=10.5
+
+* TANK CAPACITORS
+* A coarse unit scaled by about 7.5 in MIM area and switch width, so its loss per ppm is the same
+xcap_p plate_p res_p sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xcap_n plate_n res_n sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+
+* SWITCH
+xswitch plate_p code plate_n vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48
+
+* PLATE BIAS
+xdown_p plate_p code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdown_n plate_n code vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_p plate_p code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_n plate_n code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends band_unit
+
+.subckt coarse_bank vdd vss res_p res_n vbank band0 band1 band2 band3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
 
 * SWITCHED UNITS
 xunit0 vdd vss res_p res_n vbank coarse0 coarse_unit side=3.71
@@ -37,13 +54,18 @@ xunit13 vdd vss res_p res_n vbank coarse13 coarse_unit side=4.01
 xunit14 vdd vss res_p res_n vbank coarse14 coarse_unit side=4.04
 xunit15 vdd vss res_p res_n vbank coarse15 coarse_unit side=4.06
 
+* BAND UNITS
+* Each is larger than the last by about 12% in area, because the pulling falls as 1/Cp^2 and
+* every band step must stay between 850 and 1400 ppm at each corner.
+xband0 vdd vss res_p res_n vbank band0 band_unit side=10.07
+xband1 vdd vss res_p res_n vbank band1 band_unit side=10.69
+xband2 vdd vss res_p res_n vbank band2 band_unit side=11.31
+xband3 vdd vss res_p res_n vbank band3 band_unit side=11.93
+
 * FIXED TANK MIM
-xfixed_p0 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_n0 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_p1 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_n1 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_p2 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_n2 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_p3 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
-xfixed_n3 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.65 l=10.65
+* Sized with band units 0 and 1 on, so that mid code lands on the resonator's tuning
+xfixed_p0 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
+xfixed_n0 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
+xfixed_p1 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
+xfixed_n1 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
 .ends coarse_bank

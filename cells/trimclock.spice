@@ -1,4 +1,4 @@
-.subckt trimclock vdd vss res_p res_n clk_out isel0 isel1 isel2 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
+.subckt trimclock vdd vss res_p res_n clk_out isel0 isel1 isel2 band0 band1 band2 band3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5
 + coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15 fine0
 + fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28
@@ -16,7 +16,7 @@ xbias vdd vss isel0 isel1 isel2 pbias pcasc vbank ncml vcmin bias
 xcore vdd vss res_p res_n pbias pcasc osc_core
 
 * BANKS
-xcoarse vdd vss res_p res_n vbank coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
+xcoarse vdd vss res_p res_n vbank band0 band1 band2 band3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7
 + coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15 coarse_bank
 xfine vdd vss res_p res_n vbank fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22

@@ -65,3 +65,47 @@ def settle_time(time, signal, after, tolerance, final_window):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     return time[last + 1] - after
+
+
+def divides(time, reference, out, ratio, vdd, start, periods, tolerance=0.01):
+    """True where out is a full-swing clock locked at exactly 1/ratio of the reference.
+
+    The window holds `periods` output periods from start. Every output period must be
+    ratio reference periods, and every rising edge must sit at the same reference phase,
+    both within `tolerance` of a reference period.
+    """
+    time = np.asarray(time, dtype=float)
+    crossings = rising_edges(time, reference, 0.0)
+    crossings = crossings[crossings >= start]
+    if len(crossings) < 3:
+        raise ClockError(f"{len(crossings)} rising reference crossings after {start:g} s")
+    period = (crossings[-1] - crossings[0]) / (len(crossings) - 1)
+    stop = start + periods * ratio * period
+    if stop > time[-1]:
+        raise ClockError(f"the run ends at {time[-1]:g} s, before the window ends at {stop:g} s")
+
+    edges = rising_edges(time, out, vdd / 2)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) != periods or not full_swing(time, out, vdd, start, stop):
+        return False
+    if np.any(np.abs(np.diff(edges) / period - ratio) > tolerance):
+        return False
+
+    # A free-running output near the right frequency drifts against the reference.
+    phase = (edges - crossings[0]) / period
+    drift = (phase - phase[0] + 0.5) % 1.0 - 0.5
+    return bool(np.all(np.abs(drift) <= tolerance))
+
+
+def smallest_working(results):
+    """Smallest setting at or above which every setting works, from {setting: works}."""
+    if not results:
+        raise ClockError("no settings")
+    smallest = None
+    for setting in sorted(results, reverse=True):
+        if not results[setting]:
+            break
+        smallest = setting
+    if smallest is None:
+        raise ClockError(f"the largest setting, {max(results):g}, does not work")
+    return smallest

@@ -5,6 +5,7 @@ Every figure is printed as `name = value`. Any missing or unreadable file is an 
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,9 +14,12 @@ import numpy as np
 from . import carrier, clock, envelope
 from .spicedata import DataError, read_tran, tank_admittance
 
+BAND_CODES = 5
 COARSE_CODES = 17
 FINE_CODES = 129
 SUPPLIES_MV = (1710, 1750, 1800, 1850, 1890)
+SWINGS_MV = (400, 300, 200, 150, 100, 75, 50, 35, 25)
+STEADY_STATE = Path(__file__).resolve().parent.parent / "benches" / "steady_state.spice"
 
 
 def emit(name, value):
@@ -49,6 +53,17 @@ def tank_ac(folder):
     for code in range(COARSE_CODES):
         f_log, y_log, _ = tank_admittance(folder / f"tank7_log_{code}")
         emit("modes_isel7", carrier.count_modes(f_log, y_log))
+    for tank in ("light5", "light7", "heavy5", "heavy7"):
+        f_log, y_log, _ = tank_admittance(folder / f"tank_{tank}_log")
+        emit("modes_extreme", carrier.count_modes(f_log, y_log))
+    f_nar, y_nar, y_res = tank_admittance(folder / "tank_heavy5_narrow")
+    heavy = carrier.carrier(f_nar, y_nar, f_nar[0], f_nar[-1])
+    emit("gm_ratio_heaviest", carrier.conductance_ratio(f_nar, y_nar - y_res, y_res, heavy))
+    bands = [carrier_of(folder / f"tank_band_{band}") for band in range(BAND_CODES)]
+    if abs(bands[2] / mid - 1) > 1e-6:
+        raise carrier.CarrierError(f"band 2 carrier {bands[2]:.1f} Hz disagrees with coarse 8 at {mid:.1f} Hz")
+    for step in carrier.steps_ppm(bands, bands[2]):
+        emit("band_step_ppm", step)
 
 
 def fine_sweep(folder, coarse):
@@ -136,9 +151,53 @@ def steady(folder):
     emit("vkick_v", tank_amplitude + cm_amplitude)
 
 
+def recorded_tank_peak(path, corner):
+    """Steady differential tank peak that tools/record_steady.py wrote for the corner."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    pattern = rf"^\.param\s+tank_peak_{re.escape(corner)}\s*=\s*(\S+)\s*$"
+    match = re.search(pattern, text, re.MULTILINE)
+    if match is None:
+        raise DataError(f"{path}: no steady swing recorded for {corner}, so its margin cannot be judged")
+    try:
+        peak = float(match.group(1))
+    except ValueError as error:
+        raise DataError(f"{path}: tank_peak_{corner} is not a number") from error
+    if not np.isfinite(peak) or peak <= 0:
+        raise DataError(f"{path}: tank_peak_{corner} = {peak} is not a swing")
+    return peak
+
+
+def divider(folder, settle=18e-9, periods=10):
+    vdd = supply_voltage()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise DataError("SIGNOFF_CORNER is not set")
+
+    works = {}
+    for mv in SWINGS_MV:
+        time, (tank, out) = read_tran(folder / f"divider_{mv}", 2)
+        if time[-1] <= settle:
+            raise DataError(f"divider_{mv}: the run ends before {settle:g} s")
+        node_mv = np.max(np.abs(tank[time >= settle])) / 2 * 1e3
+        if abs(node_mv / mv - 1) > 0.05:
+            raise DataError(f"divider_{mv}: {node_mv:.1f} mV on each input node, not {mv} mV")
+        works[mv] = clock.divides(time, tank, out, 4, vdd, settle, periods)
+        emit(f"divides_{mv}mv", int(works[mv]))
+    min_swing = clock.smallest_working(works)
+    emit("min_swing_mv", min_swing)
+
+    # Each node carries half of the differential peak.
+    node_peak = recorded_tank_peak(STEADY_STATE, corner) / 2
+    emit("swing_margin", node_peak / (min_swing * 1e-3))
+
+
 BENCHES = {
     "tank_ac": tank_ac, "fine_ac": fine_ac, "fine_mid": fine_mid, "pushing": pushing,
     "startup": startup, "system": system, "bias_start": bias_start, "steady": steady,
+    "divider": divider,
 }
 
 

@@ -43,3 +43,92 @@ def test_missing_or_garbled_results_fail(tmp_path, monkeypatch):
     assert post.main(["post", "system", str(tmp_path)]) == 1
     assert post.main(["post", "tank_ac", str(tmp_path)]) == 1
     assert post.main(["post", "nobench", str(tmp_path)]) == 2
+
+
+# DIVIDER
+def write_divider_runs(folder, working):
+    time = np.arange(0, 40e-9, 4e-12)
+    for mv in post.SWINGS_MV:
+        tank = 2 * mv * 1e-3 * np.sin(2 * np.pi * 2e9 * time)
+        if mv in working:
+            out = 1.8 * (np.sin(2 * np.pi * 500e6 * time + 0.3) > 0)
+        else:
+            out = np.full_like(time, 1.8)
+        write_tran(folder / f"divider_{mv}", time, tank, out)
+
+
+def steady_record(path, text=".param tank_peak_typical = 0.5000\n"):
+    path.write_text("* steady record\n.param vkick_typical = 14.81\n" + text)
+    return path
+
+
+def divider_figures(tmp_path, monkeypatch, capsys, corner="typical"):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    code = post.main(["post", "divider", str(tmp_path)])
+    output = capsys.readouterr()
+    return code, dict(line.split(" = ") for line in output.out.splitlines()), output.err
+
+
+@pytest.mark.parametrize("miss, smallest", [(50, 75), (150, 200)])
+def test_divider_margin_from_the_smallest_working_swing(tmp_path, monkeypatch, capsys, miss, smallest):
+    monkeypatch.setattr(post, "STEADY_STATE", steady_record(tmp_path / "steady_state.spice"))
+    write_divider_runs(tmp_path, set(post.SWINGS_MV) - {miss})
+    code, figures, _ = divider_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(figures["min_swing_mv"]) == smallest
+    assert float(figures["swing_margin"]) == pytest.approx(0.25 / (smallest * 1e-3), rel=1e-4)
+    assert figures[f"divides_{miss}mv"] == "0" and figures["divides_25mv"] == "1"
+
+
+def test_divider_takes_the_last_of_an_unbroken_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(post, "STEADY_STATE", steady_record(tmp_path / "steady_state.spice"))
+    write_divider_runs(tmp_path, set(post.SWINGS_MV))
+    code, figures, _ = divider_figures(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert float(figures["min_swing_mv"]) == 25
+    assert float(figures["swing_margin"]) == pytest.approx(10.0, rel=1e-4)
+
+
+def test_divider_fails_at_every_swing(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(post, "STEADY_STATE", steady_record(tmp_path / "steady_state.spice"))
+    write_divider_runs(tmp_path, {200, 100})
+    code, figures, _ = divider_figures(tmp_path, monkeypatch, capsys)
+    assert code == 1
+    assert "min_swing_mv" not in figures
+
+
+def test_divider_needs_its_own_corner_record(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(post, "STEADY_STATE", steady_record(tmp_path / "steady_state.spice"))
+    write_divider_runs(tmp_path, set(post.SWINGS_MV))
+    code, figures, error = divider_figures(tmp_path, monkeypatch, capsys, corner="slow_cold")
+    assert code == 1
+    assert "swing_margin" not in figures
+    assert "no steady swing recorded for slow_cold" in error
+
+
+def test_divider_missing_or_garbled_inputs_fail(tmp_path, monkeypatch, capsys):
+    steady = steady_record(tmp_path / "steady_state.spice", ".param tank_peak_typical = half\n")
+    monkeypatch.setattr(post, "STEADY_STATE", steady)
+    write_divider_runs(tmp_path, set(post.SWINGS_MV))
+    assert divider_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+    steady.unlink()
+    assert divider_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+    steady_record(steady)
+    (tmp_path / "divider_35").unlink()
+    assert divider_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+    write_divider_runs(tmp_path, set(post.SWINGS_MV))
+    (tmp_path / "divider_100").write_text("0 0.1 0 0.2\nnot numbers\n")
+    assert divider_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_divider_refuses_a_drive_off_its_step(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(post, "STEADY_STATE", steady_record(tmp_path / "steady_state.spice"))
+    write_divider_runs(tmp_path, set(post.SWINGS_MV))
+    time = np.arange(0, 40e-9, 4e-12)
+    out = 1.8 * (np.sin(2 * np.pi * 500e6 * time + 0.3) > 0)
+    write_tran(tmp_path / "divider_150", time, 0.15 * np.sin(2 * np.pi * 2e9 * time), out)
+    assert divider_figures(tmp_path, monkeypatch, capsys)[0] == 1

@@ -32,6 +32,21 @@ def test_kick_is_tank_plus_cm_amplitude(tmp_path):
     assert "typical's kick used instead: slow_cold" in text
 
 
+def test_tank_peak_for_recorded_corners_only(tmp_path):
+    write_steady(tmp_path / "typical", 0.42, 11.9)
+    write_steady(tmp_path / "fast_hot", 0.30, 8.0)
+    output = tmp_path / "steady_state.spice"
+    record_steady.record(tmp_path, output)
+    peaks = {}
+    for line in output.read_text().splitlines():
+        if line.startswith(".param tank_peak_"):
+            name, value = line.split()[1::2]
+            peaks[name] = float(value)
+    assert peaks["tank_peak_typical"] == pytest.approx(0.42, rel=2e-3)
+    assert peaks["tank_peak_fast_hot"] == pytest.approx(0.30, rel=2e-3)
+    assert "tank_peak_slow_cold" not in peaks
+
+
 def test_missing_typical_or_garbled_run_fails(tmp_path):
     write_steady(tmp_path / "slow_cold", 0.4, 11.0)
     with pytest.raises(EnvelopeError):

@@ -16,7 +16,7 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 
 def record(runs, output):
     """Write the kick of each recorded corner into output; typical must be there."""
-    kicks, lines = {}, []
+    kicks, peaks, lines = {}, {}, []
     for corner in CORNERS:
         folder = runs / corner
         if not (folder / "steady_wave").exists():
@@ -24,6 +24,7 @@ def record(runs, output):
         tank, cm = steady_amplitudes(folder)
         # A step V in the motional arm leaves V Cp/(Cm + Cp) on Cm and V Cm/(Cm + Cp) on the tank.
         kicks[corner] = tank + cm
+        peaks[corner] = tank
         lines.append(f"* {corner}: tank {tank:.4f} V peak differential, Cm {cm:.3f} V peak")
     if "typical" not in kicks:
         raise envelope.EnvelopeError(f"no typical run under {runs}")
@@ -45,6 +46,8 @@ def record(runs, output):
         f".param vkick_typical = {kicks['typical']:.4g}",
         f".param vkick_fast = {fast:.4g}",
         ".param vkick_ss = {vdd < 1.75 ? vkick_slow : (vdd > 1.85 ? vkick_fast : vkick_typical)}",
+        "* Steady differential tank peak, recorded corners only",
+        *(f".param tank_peak_{corner} = {peak:.4f}" for corner, peak in peaks.items()),
     ]
     Path(output).write_text("\n".join(text) + "\n")
     return kicks

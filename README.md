@@ -10,7 +10,7 @@ the banks at production test against the tester's reference clock.
    vdd ──────────────┬──────────────────────────────┐
  isel[2:0] ─► [bias] ├─ pbias, pcasc ─► [osc_core] ──┼── res_p ●──┐
                │     │                   tank ═══════┼── res_n ●──┴─ BAW resonator (off-macro)
-               │     │                     ╪══ [coarse_bank] ◄── coarse[15:0]
+               │     │                     ╪══ [coarse_bank] ◄── band[3:0], coarse[15:0]
                │     │                     ╪══ [fine_bank]   ◄── fine[127:0]
                │     └─ vbank ─────────────┘ (off-state bias of both banks)
                └─ ncml, vcmin ─► [cml_div2] ◄═ tank (AC-coupled)
@@ -22,7 +22,7 @@ the banks at production test against the tester's reference clock.
 |---|---|---|
 | osc_core | nfet_01v8_lvt pair, 11 x 11.2 um MIM from each gate to the opposite drain, res_high_po 1.41 x 4.4 um from each gate to its own drain, a cascoded PMOS source per branch | 1.5 mA |
 | bias | Cascoded beta multiplier with start-up, core current of 250 uA x (isel + 1), CML tail reference, vcmin and vbank | about 0.1 mA |
-| coarse_bank | 16 differential MIM units of 3.71 to 4.06 um a side with an NMOS switch between their lower plates, and the fixed tank MIM | none |
+| coarse_bank | 16 differential MIM units of 3.71 to 4.06 um a side with an NMOS switch between their lower plates, 4 band units of 10.07 to 11.93 um a side built the same way with 60 um switches, and the fixed tank MIM | none |
 | fine_bank | 128 split-capacitor units, three vpp fingers as C0 and two as C1 on each side, a 2.2 um switch across C1 and a PMOS off-state holder | none |
 | cml_div2 | AC-coupled input, CML preamplifier, two CML latches, CML-to-CMOS converter | 0.74 mA |
 | static_div2 | Static divide-by-2 flip-flop at 1 GHz | 0.04 mA |
@@ -36,7 +36,7 @@ Every block is one hand-written SPICE subcircuit in `cells/`, with the reason fo
 beside the device. The top `cells/trimclock.spice` wires them with estimated wire loads and is
 included by the benches. The resonator is the modified Butterworth-Van Dyke bench model in
 `benches/resonator.spice` (Ce = 1.0 pF, Cm = 60 fF, Qm = 1000), with its motional frequency
-tuned at typical so that coarse 8 and fine 64 give 2.000 GHz.
+tuned at typical so that band 2, coarse 8 and fine 64 give 2.000 GHz.
 
 | Macro port | Direction | Description |
 |---|---|---|
@@ -44,6 +44,7 @@ tuned at typical so that coarse 8 and fine 64 give 2.000 GHz.
 | res_p, res_n | analog | Resonator terminals, which are the tank nodes |
 | clk_out | output | 500 MHz CMOS clock |
 | isel[2:0] | input | Core current 250 uA x (isel + 1), default 5 (1.5 mA) |
+| band[3:0] | input | Thermometer code, default 2 (band[1:0] set), a 1 adds about 1100 ppm of capacitance |
 | coarse[15:0] | input | Thermometer code, a 1 adds capacitance and lowers the frequency |
 | fine[127:0] | input | Thermometer code, a 1 adds capacitance |
 

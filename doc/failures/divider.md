@@ -17,5 +17,10 @@ loads and 200 uA tails, for a hold loop gain of 2.1 to 2.2 at the three corners.
 **Result.** On a scratch bench of bias, cml_div2, static_div2 and clk_buffer with the
 clock generator's load, fed from 100 ohm sources (transistors, schematic), the chain divides by
 exactly 4 with a full-swing output from 0.05 V to 0.4 V on each node at typical, slow_cold and
-fast_hot. At typical it fails at 0.025 V. cml_div2 draws 0.74 mA at typical. The divider bench
-of the project, with its own row, is not built yet.
+fast_hot. At typical it fails at 0.025 V. cml_div2 draws 0.74 mA at typical.
+
+The divider bench and its swing_margin row now cover this (500 ohm of res_high_po a side, every
+step started from the operating point, schematic). The chain divides by exactly 4 down to 35 mV
+at typical and fast_hot, where 25 mV free-runs, and down to the last step of 25 mV at slow_cold,
+so typical's own swing of 0.25 V on each node gives a margin of 7.1. slow_cold and fast_hot have
+no recorded steady swing yet, and their margins are not judged.

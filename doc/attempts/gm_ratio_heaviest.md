@@ -1,0 +1,32 @@
+# Negative conductance ratio at the heaviest tank
+
+The heaviest tank is band 4, coarse 16 and fine 128, which code_load can set. Our own row asks
+for a ratio of at least 2 there, at isel 5 and every corner. The ratio is the chip's negative
+conductance over the resonator's, both at the carrier. Each figure below is from the schematic
+at slow_cold, the worst corner, read from an AC sweep of the same netlist as tank_ac (a scratch
+deck with signoff's slow_cold header and the macro's cells, narrow sweep around the carrier).
+
+| Tank | Chip conductance | Resonator conductance | Cchip | Ratio |
+|---|---|---|---|---|
+| band 2, coarse 16, fine 128 | -2.25 mS | 0.91 mS | 983 fF | 2.46 |
+| band 4, coarse 16, fine 128 | -2.15 mS | 1.21 mS | 1265 fF | 1.77 |
+
+The resonator's conductance at the parallel resonance grows about as the square of the tank
+capacitance, so the two band units that turn on above band 2 raise it by a third. Their switch
+loss costs only 0.1 mS of the chip's conductance. A lossless bank would therefore still give
+only 1.85, and the gap is in the core's transconductance at 1.5 mA.
+
+| Attempt | Change | Ratio, heaviest | Ratio, band 2 | Kept |
+|---|---|---|---|---|
+| 1 | Band switches 120 um in place of 60 um | 1.84 | 2.43 | no |
+| 2 | Band switches 120 um and coarse switches 16 um | 1.87 | 2.47 | no |
+| 3 | isel 7 (2.0 mA in the core) with the bank as built | 2.34 | 3.22 | no |
+
+Attempts 1 and 2 recover part of the switch loss, but the larger junctions add 25 fF to the
+band 2 tank, so its own ratio falls. Attempt 3 meets the row with margin. It is the fallback
+that the architecture names (the default moves to isel 7 and the design review records the
+core's 0.5 mA over its budget), and it changes the operating point of every bench, the pushing
+and the recorded steady state, so it is not taken as the default here. Until it is, the row
+stays pending with 1.77 at slow_cold. A further route at 1.5 mA is a larger coupling capacitor
+against the pair's gate capacitance, which by our estimate divides the gate drive by about 0.8, with the
+gate resistor scaled down to hold the coupling corner near 300 MHz.
