@@ -14,7 +14,8 @@ xrgn gate_n res_n vss sky130_fd_pr__res_high_po_1p41 l=4.4
 * CURRENT SOURCES
 xpp src_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
 xpn src_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
-* Kept narrow because its drain junction on the tank follows vdd.
-xcp res_p pcasc src_p vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
-xcn res_n pcasc src_n vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* Each cascode sits in its own n-well tied to its source, so that L = 0.2 fits the headroom at
+* 1.71 V without the body effect. The longer device holds the core current steadier against vdd.
+xcp res_p pcasc src_p src_p sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
+xcn res_n pcasc src_n src_n sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 .ends osc_core

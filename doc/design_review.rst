@@ -111,7 +111,8 @@ simulating the first core, bias and dividers with stand-in banks.
        150 ppm cannot cover.
      - high
      - Four band units of about 1000 ppm, searched before the coarse code.
-     - Band units are not built yet. ``trim_residual`` (not built yet).
+     - ``band_step`` (tank_ac, 1041 to 1134 ppm over the three corners). ``trim_residual``
+       (not built yet).
    * - 13
      - The system bench borrowed typical's swing at every corner.
      - medium
@@ -126,7 +127,7 @@ simulating the first core, bias and dividers with stand-in banks.
      - The first cml_div2 never divides, its latch loop gain is below one.
      - high
      - Latch pairs sized for a loop gain of at least 2 at slow_cold.
-     - ``divide_ratio`` (system), doc/failures/divider.md.
+     - ``swing_margin`` (divider bench), ``divide_ratio`` (system), doc/failures/divider.md.
    * - 16
      - The first core pushed 49 ppm at typical because its PMOS source sat in triode.
      - high
@@ -146,28 +147,30 @@ simulating the first core, bias and dividers with stand-in banks.
      - The swing is about half of the planned 0.8 V differential.
      - medium
      - The divider works from about 0.1 V on each tank node.
-     - ``system``. The divider swing row is not built yet.
+     - ``swing_margin`` (divider bench), 7.1 at typical. slow_cold and fast_hot wait for their own
+       steady records.
    * - 20
      - With band units the slow_cold worst-case tank is 2.14 pF, where a core sized for 2.3 gives
        about 1.8.
      - high
      - Size for 2.3 at band 2, coarse 16, fine 128 at slow_cold.
-     - ``gm_ratio``. The heaviest-tank row waits for the band units.
+     - ``gm_ratio`` (2.50 at slow_cold), ``gm_ratio_heaviest`` (1.77 at slow_cold, pending),
+       doc/attempts/gm_ratio_heaviest.md.
    * - 21
      - The lightest tank has the least damping of the low-frequency mode.
      - high
      - Count modes at the lightest and heaviest tanks as well.
-     - Waits for the band units, listed in pending.
+     - ``single_mode_extreme`` (tank_ac, lightest and heaviest tanks at isel 5 and 7).
    * - 22
      - Band switches that are on push through their Ron.
      - medium
      - On-state Q of about 45 at fast_hot, or lower plates at vss when on.
-     - ``pushing``. The coarse units already pull their plates to vss when on.
+     - ``pushing``. The coarse and band units pull their lower plates to vss when on.
    * - 23
      - A band step below 810 ppm was asked for, which a 900 to 1000 ppm step fails.
      - medium
      - Each band step between 850 and 1400 ppm.
-     - Waits for the band units.
+     - ``band_step`` (tank_ac, every step at every corner).
    * - 24
      - A start while code_load is high runs a search on loaded codes.
      - medium
@@ -182,4 +185,5 @@ simulating the first core, bias and dividers with stand-in banks.
      - The widened divider needs 0.3 V on each input at fast_hot, more than the tank gives.
      - high
      - Latch self-oscillation near 2 GHz, a CML preamplifier inside 0.8 mA.
-     - ``divide_ratio``. The divider bench and its swing row are not built yet.
+     - ``swing_margin`` (divider bench: the chain divides from 35 mV on each node at typical and
+       fast_hot and from 25 mV at slow_cold), ``divide_ratio``.

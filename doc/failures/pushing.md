@@ -18,3 +18,9 @@ multiplier has a longer resistor and a longer PMOS cascode.
 the row stays pending there. The rest comes from the beta multiplier's 0.44% and the cascode's
 low output resistance, and the cascode's source capacitance still moves the tank by 1.2 to
 1.4 fF across the supply against an allotment of 0.5 fF.
+
+**Second fix.** The rest came from the beta multiplier's cascode in triode at fast_hot and from
+pcasc following vdd, which moved the cascode drains on the tank. The bias mirrors are four
+times wider, the core cascodes are 60/0.2 in their own wells, and pcasc is a unit current into
+a resistor to vss. The pushing bench (schematic, band 2) now gives 9.6 ppm at typical, 7.1 ppm
+at slow_cold and 13.8 ppm at fast_hot. The attempts are recorded in doc/attempts/pushing.md.
