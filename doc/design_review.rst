@@ -137,12 +137,13 @@ simulating the first core, bias and dividers with stand-in banks.
      - bias_start read 0 us on both ramps, so it never showed a case that needs the start-up.
      - medium
      - A run with the injector removed must find a case where the loop stays off.
-     - ``bias_startup``. The run without injector is not made yet, listed in pending.
+     - ``bias_startup``, the planted fault no_startup_injector, and the note Bias start-up
+       without the injector.
    * - 18
      - The start-up fit from 100 to 400 ns reads the limiter, not the growth.
      - medium
      - Fit only the exponential part, after 20 ns and below a third of the final swing.
-     - ``startup_tau``. The narrowed fit is not built yet, listed in pending.
+     - ``startup_tau``, and the fit's tests on a linear and a saturating tank.
    * - 19
      - The swing is about half of the planned 0.8 V differential.
      - medium

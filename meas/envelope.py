@@ -59,3 +59,25 @@ def growth_tau(time, signal, start, stop):
     if slope == 0:
         raise EnvelopeError("flat envelope")
     return 1.0 / slope
+
+
+def exponential_window(time, signal, start=20e-9, fraction=1 / 3, cycles=50):
+    """Span after start where the envelope stays below fraction of its value at the end."""
+    peaks_t, peaks_v = envelope(time, signal)
+    late = np.nonzero(peaks_t >= start)[0]
+    if len(late) < 2:
+        raise EnvelopeError(f"no envelope after {start:g} s")
+    final = peaks_v[-1]
+    if final <= peaks_v[late[0]]:
+        raise EnvelopeError(f"envelope does not grow after {start:g} s (ends at {final:.3g} V)")
+
+    above = late[peaks_v[late] >= fraction * final]
+    stop = peaks_t[above[0] - 1]
+    edges = zero_crossings(time, signal)
+    count = np.count_nonzero((edges >= start) & (edges <= stop)) - 1
+    if count < cycles:
+        raise EnvelopeError(
+            f"{max(count, 0)} carrier cycles after {start * 1e9:g} ns before the envelope reaches "
+            f"{fraction * final:.3g} V ({fraction:.3g} of its final {final:.3g} V), "
+            f"fewer than the {cycles} needed for the fit")
+    return start, stop

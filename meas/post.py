@@ -95,12 +95,16 @@ def pushing(folder):
     emit("pushing_ppm", carrier.spread_ppm(frequencies))
 
 
-def startup(folder, start=100e-9, stop=400e-9):
+def startup(folder):
     time, (tank,) = read_tran(folder / "startup_wave", 1)
+    # Fit the exponential part only, after the kick's own transient and before the limiter
+    # enters, which it has not while the envelope is below a third of its swing at the end.
+    start, stop = envelope.exponential_window(time, tank, 20e-9, 1 / 3, 50)
     f = envelope.frequency(time, tank, start, stop)
     if abs(f / 2e9 - 1) > 0.01:
         raise envelope.EnvelopeError(f"growing signal at {f:.4g} Hz, not within 1% of 2 GHz")
     emit("startup_frequency_hz", f)
+    emit("fit_stop_ns", stop * 1e9)
     emit("tau_ns", envelope.growth_tau(time, tank, start, stop) * 1e9)
 
 
@@ -126,18 +130,33 @@ def system(folder, settle=10e-9):
     emit("idd_ma", -clock.average(time, supply_current, edges[0], edges[-1]) * 1e3)
 
 
+def bias_settle(time, current, ramp, name, floor=250e-6):
+    """Settling time after the ramp, or the rest of the run where the bias never started."""
+    final = clock.average(time, current, time[-1] - 5e-6, time[-1])
+    # A loop left at zero current would settle at once to its own leakage. Below one step of
+    # the DAC the bias has not started, so the time left after the ramp is reported as a lower
+    # bound.
+    if final < floor:
+        print(f"{name} ramp: core current {final:.3g} A at the end, bias has not started",
+              file=sys.stderr)
+        return time[-1] - ramp
+    return clock.settle_time(time, current, ramp, 0.05, 5e-6)
+
+
 def bias_start(folder):
     time, (fast, slow) = read_tran(folder / "bias_start_wave", 2)
     # Sensed currents flow into the core, so they read positive.
-    emit("settle_us", clock.settle_time(time, fast, 1e-6, 0.05, 5e-6) * 1e6)
-    emit("settle_us", clock.settle_time(time, slow, 1e-3, 0.05, 5e-6) * 1e6)
+    emit("settle_us", bias_settle(time, fast, 1e-6, "fast") * 1e6)
+    emit("settle_us", bias_settle(time, slow, 1e-3, "slow") * 1e6)
 
 
 def steady_amplitudes(folder):
     """Mean peak of the tank and of the Cm voltage over the steady bench's window."""
     time, (tank, motional) = read_tran(folder / "steady_wave", 2)
-    _, tank_peaks = envelope.envelope(time, tank)
-    _, cm_peaks = envelope.envelope(time, motional)
+    # The kick source stays in the motional arm, so Cm carries its share of vkick as DC,
+    # which can keep the wave from crossing zero.
+    _, tank_peaks = envelope.envelope(time, tank - np.mean(tank))
+    _, cm_peaks = envelope.envelope(time, motional - np.mean(motional))
     if len(tank_peaks) < 10 or len(cm_peaks) < 10:
         raise envelope.EnvelopeError(f"{folder}: too few cycles in the steady window")
     return float(np.mean(tank_peaks)), float(np.mean(cm_peaks))

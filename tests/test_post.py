@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from meas import post
+from test_envelope import saturating_tank
 
 
 def write_tran(path, time, *vectors):
@@ -132,3 +133,55 @@ def test_divider_refuses_a_drive_off_its_step(tmp_path, monkeypatch, capsys):
     out = 1.8 * (np.sin(2 * np.pi * 500e6 * time + 0.3) > 0)
     write_tran(tmp_path / "divider_150", time, 0.15 * np.sin(2 * np.pi * 2e9 * time), out)
     assert divider_figures(tmp_path, monkeypatch, capsys)[0] == 1
+
+
+def test_startup_fits_the_exponential_part(tmp_path, capsys):
+    time, wave = saturating_tank(40e-9, 0.5, 1e-3)
+    write_tran(tmp_path / "startup_wave", time, wave)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["tau_ns"]) == pytest.approx(40, rel=0.02)
+    assert float(figures["fit_stop_ns"]) == pytest.approx(207, abs=3)
+
+    short = time < 30e-9
+    write_tran(tmp_path / "startup_wave", time[short], wave[short])
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+    assert "carrier cycles" in capsys.readouterr().err
+    (tmp_path / "startup_wave").unlink()
+    assert post.main(["post", "startup", str(tmp_path)]) == 1
+
+
+def bias_wave(start, tau, level=1.5e-3):
+    time = np.linspace(0, 1.04e-3, 20801)
+    return time, level * (1 - np.exp(-np.maximum(time - start, 0) / tau))
+
+
+def test_bias_start_settling_of_each_ramp(tmp_path, capsys):
+    time, fast = bias_wave(1e-6, 2e-6)
+    _, slow = bias_wave(1e-3, 4e-6)
+    write_tran(tmp_path / "bias_start_wave", time, fast, slow)
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 0
+    values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert values == pytest.approx([2 * np.log(20), 4 * np.log(20)], rel=0.02)
+
+
+def test_bias_left_at_leakage_reports_the_rest_of_the_run(tmp_path, capsys):
+    time, fast = bias_wave(1e-6, 2e-6)
+    leakage = 1e-11 * np.ones_like(time)
+    write_tran(tmp_path / "bias_start_wave", time, fast, leakage)
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 0
+    output = capsys.readouterr()
+    values = [float(line.split(" = ")[1]) for line in output.out.splitlines()]
+    assert values == pytest.approx([2 * np.log(20), 40], rel=0.02)
+    assert "slow ramp" in output.err and "not started" in output.err
+
+    write_tran(tmp_path / "bias_start_wave", time, leakage, fast)
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 0
+    values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
+    assert values[0] == pytest.approx(1039, rel=1e-3)
+
+
+def test_missing_bias_start_wave_fails(tmp_path):
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1
+    (tmp_path / "bias_start_wave").write_text("0 1e-3\n")
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1

@@ -10,11 +10,11 @@ from meas.envelope import EnvelopeError  # noqa: E402
 from meas.spicedata import DataError  # noqa: E402
 
 
-def write_steady(folder, tank, motional):
+def write_steady(folder, tank, motional, motional_dc=0.0):
     folder.mkdir(parents=True)
     time = np.arange(0, 20e-9, 2e-12)
     phase = 2 * np.pi * 2e9 * time
-    columns = [time, tank * np.sin(phase), time, -motional * np.sin(phase)]
+    columns = [time, tank * np.sin(phase), time, motional_dc - motional * np.sin(phase)]
     np.savetxt(folder / "steady_wave", np.column_stack(columns))
 
 
@@ -55,3 +55,10 @@ def test_missing_typical_or_garbled_run_fails(tmp_path):
     (tmp_path / "typical" / "steady_wave").write_text("0 0.1 0\nnot numbers\n")
     with pytest.raises(DataError):
         record_steady.record(tmp_path, tmp_path / "out.spice")
+
+
+def test_cm_offset_from_the_kick_is_not_read_as_swing(tmp_path):
+    # The kick leaves about vkick on Cm as DC, more than the swing, so the wave never crosses zero
+    write_steady(tmp_path / "typical", 0.48, 13.8, motional_dc=-14.8)
+    kicks = record_steady.record(tmp_path, tmp_path / "steady_state.spice")
+    assert kicks["typical"] == pytest.approx(14.28, rel=2e-3)

@@ -89,14 +89,16 @@ fast_hot (complete) and slow_cold (read while still running) on commit f1cde62.
 | output_frequency | 499.85 to 500.15 MHz | 499.745 MHz before the retune | typical | A | missed in run A |
 | output_frequency | 499.85 to 500.15 MHz | 500.000 MHz (carrier 2000.04 MHz, 2.48 mA) | typical | D | met |
 | divide_ratio | 3.99 to 4.01 | 4.0000 to 4.0001 | every corner | A | met |
-| startup_tau | at most 250 ns | 118 ns, growing at 1.9972 GHz (coarse 16, fine 128, resonator before the retune) | typical | E | pending in CI |
+| startup_tau | at most 250 ns | 91 ns, growing at 1.9973 GHz (coarse 16, fine 128, resonator before the retune) | typical | E | pending in CI |
 | trim_residual, phase_noise, model_agreement | | not built | | | pending |
 | rtl_bench, rtl_reset, flow_violations, flow_setup, flow_hold | | not built | | | pending |
 
-Run E is the startup bench's netlist at typical run outside signoff, because a 400 ns run of the
-whole macro takes over an hour (`make startup` is the target for it). Its fit still spans 100
-to 400 ns, where the limiter may enter, so the figure can only overstate the growth time
-constant.
+Run E is the startup bench's netlist (schematic) at typical run outside signoff, because a
+400 ns run of the whole macro takes over an hour (`make startup` is the target for it). The
+figure is its wave read again by the present post, which fits only the exponential part, from
+20 ns until the envelope first reaches a third of its swing at 400 ns (here 20 to 224 ns), and
+fails where that span holds fewer than 50 carrier cycles. The old fit over 100 to 400 ns read
+118 ns on the same wave because the limiter had entered.
 
 The whole macro at mid code from the recorded steady state (run A, transistors) runs its
 carrier at 1999.02 MHz at typical, 1996.55 MHz at slow_cold and 2002.09 MHz at fast_hot before
@@ -165,7 +167,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, with its reason, and CI prints that list after the run.
 
 The measurements that the benches' post-processing uses (`meas/`) are project code with their
-own tests in `tests/`. The planted circuit fault is `tests/faults/dac_legs_swapped.patch`.
+own tests in `tests/`. The planted circuit faults are `tests/faults/dac_legs_swapped.patch`,
+which must fail gm_ratio, and `tests/faults/no_startup_injector.patch`, which must fail
+bias_startup.
 
 ## Documents
 
@@ -173,3 +177,4 @@ own tests in `tests/`. The planted circuit fault is `tests/faults/dac_legs_swapp
 - `doc/failures/` has a note for each design failure met, with its cause and fix.
 - `doc/attempts/` records each attempt at a limit that is still missed.
 - `doc/tank_admittance.md` shows the tank admittance at the lightest and heaviest corners.
+- `doc/bias_startup.md` records bias_start with the start-up injector removed.

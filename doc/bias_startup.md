@@ -1,0 +1,81 @@
+# Bias start-up without the injector
+
+The bias cell is a cascoded beta multiplier, and like any self-biased loop it has a second
+operating point with no current at all. Its start-up branch leaves that point. The long PMOS
+xsup (0.42/8) holds kick high while the sense device xsense, whose gate is on ngate, carries no
+current, and the injector xinject then pulls pgate toward ngate, which turns on the PMOS
+mirrors. Once ngate rises, xsense pulls kick low and the injector turns off, so it draws
+nothing in normal operation.
+
+The bias_start testbench runs two copies of bias and core side by side, with supply ramps of
+1 us and 1 ms, and senses each core's supply current up to 1.04 ms. bias_startup is the time
+from the end of the ramp until that current stays within 5% of its final value.
+
+## Runs
+
+These runs were made on the bias cell as it stood before its mirrors were widened for pushing
+(the attempts recorded for the pushing row). The faulted run on the present cell is given under
+Planted fault.
+
+We ran bias_start at typical, slow_cold and fast_hot on a scratch copy of the project whose
+cells/bias.spice had xinject deleted and nothing else changed. Every figure below is from the
+schematic and was made with `signoff sim signoff/trimclock.toml bias_start --corner X`. The
+runs with the injector are on the project's own cells. The typical run with the injector is
+the one kept in build/signoff/trimclock.sim.bias_start, and the slow_cold and fast_hot runs
+with the injector were made on a second scratch copy at the same time as the runs without it.
+
+| Corner | Ramp | Injector | bias_startup | Core current at 1.04 ms |
+|---|---|---|---|---|
+| typical | 1 us | yes | 0.19 us | 1.51 mA |
+| typical | 1 ms | yes | 0 us | 1.51 mA |
+| slow_cold | 1 us | yes | 0.23 us | 1.25 mA |
+| slow_cold | 1 ms | yes | 0 us | 1.25 mA |
+| fast_hot | 1 us | yes | 0.13 us | 2.13 mA |
+| fast_hot | 1 ms | yes | 0 us | 2.13 mA |
+| typical | 1 us | no | 641 us | 1.51 mA |
+| typical | 1 ms | no | stays off, at least 40 us | 15 nA |
+| slow_cold | 1 us | no | stays off, at least 1039 us | 12 pA |
+| slow_cold | 1 ms | no | stays off, at least 40 us | 42 pA |
+| fast_hot | 1 us | no | 7.9 us | 2.13 mA |
+| fast_hot | 1 ms | no | 0 us | 2.13 mA |
+
+A slow ramp reads 0 us whenever the loop is already on when the ramp ends.
+
+## Result
+
+Without the injector the loop stays off to the end of the run in three cases: both ramps at
+slow_cold and the 1 ms ramp at typical. Only leakage then moves the loop. At typical the core
+current of the slow ramp is still 15 nA at the end, doubling about every 10 us, and the fast
+ramp's copy leaves its zero state by leakage after about 600 us. At fast_hot the leakage is
+enough to start the loop within 8 us of the fast ramp and during the slow one. With the
+injector every case settles within 0.23 us, far inside the specification's 20 us.
+
+The existing bench therefore reaches the hard case, and it was not changed. slow_cold holds
+the loop off on both ramps, so it is the corner that shows the injector is needed.
+
+## A loop that stays off
+
+A loop held at zero current settles at once to its own leakage, so a plain settling time reads
+a small and meaningless figure (999 us and 30 us at slow_cold, and an unsettled error at
+typical, before the change below). The post now takes a final core current below 250 uA, one
+step of the bias DAC, as a bias that has not started. It then prints a message and reports the
+time left after the ramp (1039 us for the fast ramp, 40 us for the slow one). That figure is a
+lower bound, and it fails the row in both cases.
+
+## Planted fault
+
+The fault no_startup_injector wires the gate of xinject to ngate instead of kick, a slip
+copied from the sense device on the line above. With its gate on its own source the injector
+stays off. `signoff run signoff/trimclock.toml --only faults` ran bias_startup on the patched
+copy at the three corners (schematic), and the row failed at 1039 us. The check then reruns
+the rows on the unpatched project, and that run was stopped in tank_ac before it reached
+bias_start, so the check's own verdict on this fault is not recorded yet.
+
+| Corner | 1 us ramp | 1 ms ramp |
+|---|---|---|
+| typical | 585 us | stays off, at least 40 us |
+| slow_cold | stays off, at least 1039 us | stays off, at least 40 us |
+| fast_hot | 7.6 us | 0 us |
+
+These agree with the runs with xinject deleted. The patched device still leaks at zero
+gate-source voltage, which starts the typical fast ramp about 55 us earlier.
