@@ -117,7 +117,9 @@ simulating the first core, bias and dividers with stand-in banks.
      - The system bench borrowed typical's swing at every corner.
      - medium
      - Each corner starts from its own recorded steady state.
-     - ``system``. Only typical is recorded so far, listed in pending.
+     - ``system`` and ``swing_margin``, each corner from its own record in
+       ``benches/steady_state.spice`` (``make steady``). The record predates the last bias change,
+       listed in pending.
    * - 14
      - At isel 7 the low-frequency differential mode can grow near 470 MHz.
      - high

@@ -79,3 +79,8 @@ bias_start, so the check's own verdict on this fault is not recorded yet.
 
 These agree with the runs with xinject deleted. The patched device still leaks at zero
 gate-source voltage, which starts the typical fast ramp about 55 us earlier.
+
+After the bias mirrors were widened for pushing, the patched bias_start was run again at
+slow_cold on the present cells (`signoff sim ... bias_start --corner slow_cold` on a patched
+copy, schematic). The loop stayed off on both ramps, and bias_startup read at least 1039 us and
+40 us, so the row fails there as before.
