@@ -111,7 +111,7 @@ simulating the first core, bias and dividers with stand-in banks.
        150 ppm cannot cover.
      - high
      - Four band units of about 1000 ppm, searched before the coarse code.
-     - ``band_step`` (tank_ac, 1041 to 1134 ppm over the three corners). ``trim_residual``
+     - ``band_step`` (tank_ac, 1045 to 1139 ppm over the three corners). ``trim_residual``
        (not built yet).
    * - 13
      - The system bench borrowed typical's swing at every corner.
@@ -150,14 +150,13 @@ simulating the first core, bias and dividers with stand-in banks.
      - The swing is about half of the planned 0.8 V differential.
      - medium
      - The divider works from about 0.1 V on each tank node.
-     - ``swing_margin`` (divider bench), 7.1 at typical. slow_cold and fast_hot wait for their own
-       steady records.
+     - ``swing_margin`` (divider bench), 6.8 to 8.4 over the corners.
    * - 20
      - With band units the slow_cold worst-case tank is 2.14 pF, where a core sized for 2.3 gives
        about 1.8.
      - high
      - Size for 2.3 at band 2, coarse 16, fine 128 at slow_cold.
-     - ``gm_ratio`` (2.50 at slow_cold), ``gm_ratio_heaviest`` (1.77 at slow_cold, pending),
+     - ``gm_ratio`` (2.58 at slow_cold), ``gm_ratio_heaviest`` (1.83 at slow_cold, pending),
        doc/attempts/gm_ratio_heaviest.md.
    * - 21
      - The lightest tank has the least damping of the low-frequency mode.

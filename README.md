@@ -50,85 +50,91 @@ tuned at typical so that band 2, coarse 8 and fine 64 give 2.000 GHz.
 
 ## Results
 
-Only SIGNOFF PASS is signed off, and the macro is not signed off yet. The table gives every row
-of the specification and the project's own row. Figures are from schematic netlists with kit
-devices, junction areas and estimated wire loads (nothing is drawn yet), and are the worst over
-the corners that the row runs at.
+Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Figures are from
+schematic netlists with kit devices, junction areas and estimated wire loads (nothing is drawn
+yet). Unless the Run column says otherwise they come from run G, which is `.ci/run` on a fresh
+clone of commit acc9479 with an empty HOME. Its verdict was SIGNOFF OPEN: every failure is on
+the pending list.
 
-Unless the Run column says otherwise, figures come from `.ci/run` on a fresh clone of commit
-25ede33 with an empty HOME (run A). Two of its benches did not finish there: fine_ac reached the
-30-minute default time-out of signoff with eight runs sharing the machine, and the time-outs
-have since been raised. Run B is `signoff sim ... fine_ac --corner typical` on the same cells,
-and run C is the files that run A's fine_ac had written at slow_cold and fast_hot before the
-time-out, read with the bench's own post-processing (coarse 0 and 8, and the span at the coarse
-codes reached). Run D is the system bench at typical after the resonator was retuned for the
-large-signal carrier (see `benches/resonator.spice`). Run F is `signoff sim ... fine_ac` at
-fast_hot (complete) and slow_cold (read while still running) on commit f1cde62.
+| Row | Limit | typical | slow_cold | fast_hot | Run | Status |
+|---|---|---|---|---|---|---|
+| gm_ratio | at least 2 | 2.77 | 2.58 | 2.69 | G | met |
+| gm_ratio_mismatch | at least 2 | 1.73 (sample 1), samples 1.73 to 4.63 | | | G | pending |
+| gm_ratio_heaviest (own) | at least 2 | 2.00 | 1.83 | 1.99 | G | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | G | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | G | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | G | met |
+| coarse_range_up | at least 1024 ppm | 1099 | 1129 | 1068 | G | met |
+| coarse_range_down | at least 1024 ppm | 1081 | 1092 | 1069 | G | met |
+| coarse_step | at most 150 ppm | 133.7 to 138.1 | 134.2 to 143.0 | 133.0 to 134.1 | G | met |
+| coarse_step_mismatch | at most 150 ppm | 141.0 (8 samples) | | | G | met |
+| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1045 to 1086 | 1104 to 1139 | G | met |
+| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.28 | 1.48 to 2.01 | 1.93 to 2.48 | G | met |
+| fine_span | at least 180 ppm | 223 | 192 | 250 | G | met |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.53 to 2.46 (8 samples) | | | G | met |
+| fine_step_stretch | at most 2.0 ppm | 2.28 | 2.01 | 2.48 | G | stretch, missed |
+| pushing | at most 20 ppm | 9.6 | 7.1 | 13.8 | G | met |
+| supply_current | at most 6 mA | 2.48 mA | | | G | met |
+| bias_startup | at most 20 us | 0.47 us | 0.61 us | 0.42 us | G | met |
+| output_frequency | 499.85 to 500.15 MHz | 500.039 MHz | | | G | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0002 | 4.0001 | G | met |
+| swing_margin (own) | at least 2 | 6.83 | 8.36 | 7.85 | G | met |
+| startup_tau | at most 250 ns | 91 ns | | | E | pending in CI |
+| trim_residual, phase_noise, model_agreement | | not built | | | | pending |
+| rtl_bench, rtl_reset, flow_violations, flow_setup, flow_hold | | not built | | | | pending |
 
-| Row | Limit | Figure | Where | Run | Status |
-|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.57 (up to 3.72) | slow_cold | A | met |
-| gm_ratio_mismatch | at least 2 | 1.74 | typical, sample 1 | A | pending |
-| single_mode | exactly 1 | 1 | every corner and coarse code | A | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | every corner and coarse code | A | met |
-| coarse_range_up | at least 1024 ppm | 1064 ppm | fast_hot | A | met |
-| coarse_range_down | at least 1024 ppm | 1065 ppm | fast_hot | A | met |
-| coarse_step | at most 150 ppm | 141.7 ppm (least 132.6) | slow_cold | A | met |
-| coarse_step_mismatch | at most 150 ppm | 140.0 ppm | typical, sample 6 | A | met |
-| fine_step | 1.4 to 2.8 ppm | 1.71 to 2.26 ppm | typical, coarse 0 to 16 | B | met at typical |
-| fine_step | 1.4 to 2.8 ppm | 1.70 to 1.99 ppm (slow_cold), 1.96 to 2.48 ppm (fast_hot) | coarse 0 and 8, part of 16 | C | within the limit where run |
-| fine_span | at least 180 ppm | 222 ppm | typical, coarse 16 | B | met at typical |
-| fine_span | at least 180 ppm | 223 ppm (slow_cold, coarse 0 to 7), 254 ppm (fast_hot, coarse 0 to 15) | | C | within the limit where run |
-| fine_step | 1.4 to 2.8 ppm | 1.93 to 2.48 ppm, span 250 ppm at least | fast_hot, every code | F | met |
-| fine_step | 1.4 to 2.8 ppm | 1.48 to 1.99 ppm, span 194 ppm at least | slow_cold, coarse 0, 8 and 92 codes of 16, spans at coarse 0 to 15 | F | within the limit where run |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.86 to 2.09 ppm | typical, 8 samples | A | met |
-| fine_step_stretch | at most 2.0 ppm | 2.26 ppm | typical | B | stretch, missed |
-| pushing | at most 20 ppm | 28.1 ppm (15.8 typical, 11.1 slow_cold) | fast_hot | A | pending |
-| supply_current | at most 6 mA | 2.48 mA | typical | A | met |
-| bias_startup | at most 20 us | 0.23 us | slow_cold | A | met |
-| output_frequency | 499.85 to 500.15 MHz | 499.745 MHz before the retune | typical | A | missed in run A |
-| output_frequency | 499.85 to 500.15 MHz | 500.000 MHz (carrier 2000.04 MHz, 2.48 mA) | typical | D | met |
-| divide_ratio | 3.99 to 4.01 | 4.0000 to 4.0001 | every corner | A | met |
-| startup_tau | at most 250 ns | 91 ns, growing at 1.9973 GHz (coarse 16, fine 128, resonator before the retune) | typical | E | pending in CI |
-| trim_residual, phase_noise, model_agreement | | not built | | | pending |
-| rtl_bench, rtl_reset, flow_violations, flow_setup, flow_hold | | not built | | | pending |
+The band rows, the heaviest and lightest tanks and the swing margin are the project's own rows
+in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio at band 4, coarse 16 and fine 128 at
+isel 5, which code_load can set. It misses at slow_cold and fast_hot, and
+`doc/attempts/gm_ratio_heaviest.md` records three attempts and the analysis. At isel 7 the same
+tank gave 2.34 at slow_cold on the earlier cells.
 
-Run E is the startup bench's netlist (schematic) at typical run outside signoff, because a
-400 ns run of the whole macro takes over an hour (`make startup` is the target for it). The
-figure is its wave read again by the present post, which fits only the exponential part, from
-20 ns until the envelope first reaches a third of its swing at 400 ns (here 20 to 224 ns), and
-fails where that span holds fewer than 50 carrier cycles. The old fit over 100 to 400 ns read
-118 ns on the same wave because the limiter had entered.
+Run E is the startup bench's netlist (schematic) at typical run outside signoff on earlier cells
+(before the band units and the bias change), because a 400 ns run of the whole macro takes over
+an hour (`make startup` is the target for it). The figure is its wave read again by the present
+post, which fits only the exponential part, from 20 ns until the envelope first reaches a third
+of its swing at 400 ns (here 20 to 224 ns), and fails where that span holds fewer than 50 carrier
+cycles. The old fit over 100 to 400 ns read 118 ns on the same wave because the limiter had
+entered.
 
-The whole macro at mid code from the recorded steady state (run A, transistors) runs its
-carrier at 1999.02 MHz at typical, 1996.55 MHz at slow_cold and 2002.09 MHz at fast_hot before
-the retune, with clk_out at exactly a quarter of it. The supply current is 2.08 mA at slow_cold
-and 3.41 mA at fast_hot. slow_cold and fast_hot still start from typical's recorded swing. The
-untrimmed carrier moves by about -1300 and +1600 ppm at those corners, which the band units of
-the plan are to cover.
+The system bench starts each corner from that corner's own record in
+`benches/steady_state.spice`. The records (0.478, 0.418 and 0.550 V peak differential at
+typical, slow_cold and fast_hot) come from `make steady` on the cells of commit 31751c0, before
+the last bias change, and every corner's 250 ns run started from typical's kick, so they are
+listed as not yet renewed. From those records the whole macro at mid code runs its carrier at
+2000.20 MHz at typical, 1997.78 MHz at slow_cold and 2003.17 MHz at fast_hot (run G), with clk_out
+at a quarter of it. The untrimmed carrier therefore moves by about -1200 and +1500 ppm at those
+corners, against about 2100 ppm that two band steps on either side of band 2 move it before the
+coarse range. The supply current is 2.08 mA at
+slow_cold and 3.42 mA at fast_hot.
+
+The divider bench steps its input down from 400 to 25 mV on each tank node. The chain divides by
+exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest step, at
+slow_cold (run G).
 
 The pending list (`signoff/pending`) gives the reason for each open row, and also lists the
-parts that are not built yet: the Python model, the trim controller, the band units, the fine
-bank's layout with its own configuration, the divider bench, and the remaining planted faults.
+parts that are not built yet: the Python model, the trim controller, the fine bank's layout
+with its own configuration, and the remaining planted faults.
 
 ## Run times
 
-Measured here with `signoff sim ... --corner typical`, one ngspice thread each, while two to
-four other runs shared the machine's 8 cores.
+Measured here with `signoff sim`, one ngspice thread a run, while other runs shared the
+machine's 8 cores (two to four for the first rows, up to fourteen for the later ones).
 
 | Run | Time |
 |---|---|
-| tank_ac (17 coarse codes at isel 5 and 7), before KLU and noopiter | 8 min 45 s |
-| fine_ac (all fine codes at coarse 0, 8 and 16, ends at every coarse code) | 25 min 50 s |
+| tank_ac at one corner (17 coarse codes at isel 5 and 7, band codes, lightest and heaviest tanks) | 13 to 25 min |
+| fine_ac at one corner (all fine codes at coarse 0, 8 and 16, ends at every coarse code) | 26 to 50 min |
 | fine_mid | 10 min 13 s |
-| bias_start (ramps of 1 us and 1 ms, 50 ns step) | 12 min 54 s |
-| steady (250 ns of the whole macro, without KLU and noopiter) | 67 min 26 s |
+| pushing at one corner | about 1 min |
+| divider at one corner | about 2 min |
+| bias_start (ramps of 1 us and 1 ms, 50 ns step) | 13 to 32 min |
+| steady (250 ns of the whole macro, three corners side by side) | about 90 min |
 | startup (400 ns of the whole macro) | 2 h 6 min (115 CPU-minutes), run E |
 
-Run A, the whole of `.ci/run`, took 73 minutes of wall time on 8 cores (435 CPU-minutes), with
-fine_ac cut off at 30 minutes a corner. With the raised time-outs we expect about 80 minutes,
-far over the 30 minutes that CI aims at and inside its 120-minute limit. This was not rerun
-after the time-outs were raised.
+Run G, the whole of `.ci/run`, took 78 minutes of wall time on 8 cores (547 CPU-minutes), far over the 30 minutes that
+CI aims at and inside its 120-minute limit. Its spec check alone took 64 minutes, and the two
+planted faults rerun tank_ac and bias_start at every corner.
 
 The 128 fine units dominate every run of the whole macro. On a 1 ns transient the bank's
 512 transistors and 1280 vpp capacitor models took about ten times as long as the rest of the

@@ -27,6 +27,8 @@ band 2 tank, so its own ratio falls. Attempt 3 meets the row with margin. It is 
 that the architecture names (the default moves to isel 7 and the design review records the
 core's 0.5 mA over its budget), and it changes the operating point of every bench, the pushing
 and the recorded steady state, so it is not taken as the default here. Until it is, the row
-stays pending with 1.77 at slow_cold. A further route at 1.5 mA is a larger coupling capacitor
+stays pending. The attempts were run on the cells before the bias and cascode change made for
+pushing. On the present cells the tank_ac bench in CI gives 2.00 at typical, 1.83 at slow_cold
+and 1.99 at fast_hot, so the row is still missed at two corners. A further route at 1.5 mA is a larger coupling capacitor
 against the pair's gate capacitance, which by our estimate divides the gate drive by about 0.8, with the
 gate resistor scaled down to hold the coupling corner near 300 MHz.
