@@ -26,3 +26,9 @@ def write_ac(path, frequency, *vectors):
     for vector in vectors:
         columns += [frequency, np.real(vector), np.imag(vector)]
     np.savetxt(path, np.column_stack(columns))
+
+
+def parallel_frequency(c_chip, cm=CM, ce=CE, fm=FM):
+    # Guillot, equation 7, with Cp = Ce + Cchip
+    cp = ce + c_chip
+    return fm * np.sqrt((cp + cm) / cp)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bvd import CE, CM, FM, chip, resonator, write_ac
+from bvd import chip, parallel_frequency, resonator, write_ac
 from meas import carrier
 from meas.spicedata import DataError, read_ac, tank_admittance
 
@@ -11,9 +11,7 @@ LOG = np.logspace(3, 10, 7 * 200 + 1)
 
 
 def exact_fp(c_chip=C_CHIP):
-    # Guillot, equation 7, with Cp = Ce + Cchip
-    cp = CE + c_chip
-    return FM * np.sqrt((cp + CM) / cp)
+    return parallel_frequency(c_chip)
 
 
 def test_finder_hits_equation_7_with_the_fs_root_present():

@@ -62,3 +62,10 @@ def test_cm_offset_from_the_kick_is_not_read_as_swing(tmp_path):
     write_steady(tmp_path / "typical", 0.48, 13.8, motional_dc=-14.8)
     kicks = record_steady.record(tmp_path, tmp_path / "steady_state.spice")
     assert kicks["typical"] == pytest.approx(14.28, rel=2e-3)
+
+
+def test_commit_of_the_runs_is_stamped(tmp_path):
+    write_steady(tmp_path / "typical", 0.42, 11.9)
+    output = tmp_path / "steady_state.spice"
+    record_steady.record(tmp_path, output, "abc1234")
+    assert "Recorded at commit abc1234 " in output.read_text()

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bvd import CE, CM, FM, chip, resonator, write_ac
+from bvd import chip, parallel_frequency, resonator, write_ac
 from meas import post
 
 LOG = np.logspace(3, 10, 7 * 200 + 1)
@@ -11,10 +11,6 @@ BAND_FF = 115e-15
 BASE = 0.55e-12
 
 
-def exact_fp(c_chip):
-    # Guillot, equation 7, with Cp = Ce + Cchip
-    cp = CE + c_chip
-    return FM * np.sqrt((cp + CM) / cp)
 
 
 def write_tank(path, frequency, capacitance, conductance=-3e-3):
@@ -24,7 +20,7 @@ def write_tank(path, frequency, capacitance, conductance=-3e-3):
 
 
 def narrow(capacitance):
-    centre = exact_fp(capacitance)
+    centre = parallel_frequency(capacitance)
     return np.linspace(centre - 0.5e6, centre + 0.5e6, 51)
 
 
@@ -57,14 +53,14 @@ def test_band_steps_and_heaviest_tank_from_known_tanks(tmp_path, capsys):
     tank_folder(tmp_path)
     assert post.main(["post", "tank_ac", str(tmp_path)]) == 0
     got = figures(capsys)
-    mid = exact_fp(BASE + 2 * BAND_FF + 8 * COARSE_FF)
-    expected = [(exact_fp(BASE + b * BAND_FF + 8 * COARSE_FF) - exact_fp(BASE + (b + 1) * BAND_FF + 8 * COARSE_FF))
+    mid = parallel_frequency(BASE + 2 * BAND_FF + 8 * COARSE_FF)
+    expected = [(parallel_frequency(BASE + b * BAND_FF + 8 * COARSE_FF) - parallel_frequency(BASE + (b + 1) * BAND_FF + 8 * COARSE_FF))
                 / mid * 1e6 for b in range(4)]
     assert got["band_step_ppm"] == pytest.approx(expected, abs=2)
     assert expected[0] > 1.1 * expected[3]
     assert got["modes_extreme"] == [1, 1, 1, 1]
     assert len(got["modes_isel7"]) == 17
-    heavy = exact_fp(BASE + 4 * BAND_FF + 16 * COARSE_FF)
+    heavy = parallel_frequency(BASE + 4 * BAND_FF + 16 * COARSE_FF)
     g_res = resonator(np.array([heavy])).real[0]
     assert got["gm_ratio_heaviest"][0] == pytest.approx(2e-3 / g_res, rel=0.02)
 

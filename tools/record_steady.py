@@ -14,8 +14,11 @@ from meas.spicedata import DataError  # noqa: E402
 CORNERS = ("typical", "slow_cold", "fast_hot")
 
 
-def record(runs, output):
-    """Write the kick of each recorded corner into output; typical must be there."""
+def record(runs, output, commit=None):
+    """Write the kick of each recorded corner into output; typical must be there.
+
+    commit names the commit whose cells the runs used, HEAD where not given.
+    """
     kicks, peaks, lines = {}, {}, []
     for corner in CORNERS:
         folder = runs / corner
@@ -28,8 +31,9 @@ def record(runs, output):
         lines.append(f"* {corner}: tank {tank:.4f} V peak differential, Cm {cm:.3f} V peak")
     if "typical" not in kicks:
         raise envelope.EnvelopeError(f"no typical run under {runs}")
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    if commit is None:
+        commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True).stdout.strip() or "unknown"
     slow = kicks.get("slow_cold", kicks["typical"])
     fast = kicks.get("fast_hot", kicks["typical"])
     borrowed = [c for c in ("slow_cold", "fast_hot") if c not in kicks]
@@ -54,11 +58,12 @@ def record(runs, output):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: record_steady.py RUN_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: record_steady.py RUN_FOLDER [COMMIT_OF_THE_RUNS]", file=sys.stderr)
         return 2
     try:
-        kicks = record(Path(argv[1]), ROOT / "benches" / "steady_state.spice")
+        commit = argv[2] if len(argv) == 3 else None
+        kicks = record(Path(argv[1]), ROOT / "benches" / "steady_state.spice", commit)
     except (DataError, envelope.EnvelopeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

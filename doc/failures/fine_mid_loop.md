@@ -9,3 +9,8 @@ were gone once the next `ac` made a new one. fine_ac had the same fault for its 
 
 **Fix.** Every vector that a loop carries across analyses is now made before the first
 analysis, where it lives in the const plot and is found from every later plot.
+
+**Again in tank_ac.** The band sweep added to tank_ac made its counter after an `ac`, and the
+first runs at the three corners stopped with `&b: no such variable`, so the band, lightest and
+heaviest figures were missing. The counter is now made with the others before the first
+analysis.
