@@ -6,19 +6,21 @@
 xpa pa_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * Long cascode because its V_SD follows vdd, unlike the one in the diode leg.
 xpac ncgate pcgate pa_mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-* The pair's offset adds straight to the 65 mV across xrbm, so xna and xnb are 64 times the area
-* of the first cut, whose core current moved by about a quarter either way over the mismatch samples.
-* xrn keeps 0.2 V across them under the cascodes.
+* The pair's offset adds straight to the 60 mV or so across xrbm, so xna and xnb are 16 times the
+* area of the first cut, whose core current moved by about a quarter either way over the
+* mismatch samples. xrn keeps 0.2 V across them under the cascodes. At 64 times the area the
+* current lost its rise with temperature, and the core then had too much gain when cold and
+* too little when hot.
 xrn ncgate ngate vss sky130_fd_pr__res_high_po_0p35 l=65
 xnac ngate ncgate na_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xna na_mid ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=2 ad=2.32 as=4.64 pd=18.32 ps=36.64
+xna na_mid ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 xpb pb_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xpbc pgate pcgate pb_mid vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xrp pgate pcgate vss sky130_fd_pr__res_high_po_0p35 l=78
 xnbc pcgate ncgate nb_mid vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xnb nb_mid ngate nb_src vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=11.6 pd=82.32 ps=102.9
-xrbm nb_src vss vss sky130_fd_pr__res_high_po_1p41 l=53.5
+xnb nb_mid ngate nb_src vss sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xrbm nb_src vss vss sky130_fd_pr__res_high_po_1p41 l=51
 
 * START-UP
 * The injector pulls pgate toward ngate only while the sense device carries no current.

@@ -1,10 +1,9 @@
 .subckt osc_core vdd vss res_p res_n pbias pcasc
 
 * CROSS-COUPLED PAIR
-* 24 fingers of 3 um, drains shared between finger pairs. Wider than 48 um for gm at the
-* heaviest tank at fast_hot. At 84 um the added drain capacitance took back the gain.
-xnp res_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
-xnn res_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=24 ad=10.44 as=11.31 pd=78.96 ps=85.54
+* 16 fingers of 3 um, drains shared between finger pairs
+xnp res_p gate_p vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
+xnn res_n gate_n vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 
 * GATE COUPLING
 xccp gate_p res_n sky130_fd_pr__cap_mim_m3_1 w=11 l=11.2
