@@ -25,7 +25,9 @@ xrbm nb_src vss vss sky130_fd_pr__res_high_po_1p41 l=51
 * START-UP
 * The injector pulls pgate toward ngate only while the sense device carries no current.
 xsup kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* xsense must hold kick low with ngate at 0.57 V (slow_cold). At 2/0.5 it left kick at 1.2 V
+* there, and the injector then fed a supply-dependent current into the loop.
+xsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xinject pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CURRENT DAC

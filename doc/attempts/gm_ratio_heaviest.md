@@ -32,3 +32,28 @@ pushing. On the present cells the tank_ac bench in CI gives 2.00 at typical, 1.8
 and 1.99 at fast_hot, so the row is still missed at two corners. A further route at 1.5 mA is a larger coupling capacitor
 against the pair's gate capacitance, which by our estimate divides the gate drive by about 0.8, with the
 gate resistor scaled down to hold the coupling corner near 300 MHz.
+
+## Attempts with the bias under mismatch work
+
+The beta multiplier's pair was enlarged for mismatch (doc/failures/bias_mismatch.md), first 64
+times, which raised the core current at slow_cold and typical, and then 16 times with a shorter
+xrbm, which is the present bias. The figures below are from the same kind of scratch deck, at the
+corner shown, schematic.
+
+| Attempt | Change | slow_cold | fast_hot | typical, mid code | Kept |
+|---|---|---|---|---|---|
+| 4 | 64-times bias pair, core pair 48 um | 2.15 | 1.93 | 3.59 | no |
+| 5a | As 4, coupling MIM 13 x 13.2 um, gate resistor 3.2 squares | 2.06 | 1.76 | 3.39 | no |
+| 5b | As 4, core pair 60 um, 20 fingers | 2.30 | 2.06 | 3.81 | no |
+| 5c | As 4, core pair 72 um, 24 fingers | 2.37 | 2.12 | 3.87 | no |
+| 5d | As 4, core pair 84 um, 28 fingers | 2.37 | 2.08 | 3.85 | no |
+| 6 | 16-times bias pair, xrbm 51, core pair 48 um (present) | 1.74 | 2.11 | 3.23 | yes |
+
+The larger coupling capacitor loads the drains more than it adds gate drive. A wider pair runs
+at a lower overdrive and gives more gm for the same current, until its drain capacitance takes
+the gain back near 84 um. Attempts 4 and 5 were dropped because the extra gain when cold let the
+low-frequency mode grow at slow_cold (doc/failures/low_frequency_mode.md). The present bias
+gives more current when hot and less when cold, so the row is met at fast_hot and missed at
+slow_cold. There the untrimmed carrier runs about 1200 ppm low, so even a resonator 1000 ppm
+high is trimmed with a tank lighter than mid code, and the heaviest tank is reached only by a
+code loaded from outside.
