@@ -1,7 +1,7 @@
 CONFIG := signoff/trimclock.toml
 PYTHON ?= python3
 
-.PHONY: test pytest signoff sim steady startup harness clean
+.PHONY: test pytest signoff sim steady startup crossings harness clean
 
 test: pytest signoff
 
@@ -23,6 +23,11 @@ steady:
 # Start-up from a 10 mV kick at every corner, over an hour a corner, too long for CI
 startup:
 	signoff sim benches/long.toml startup --samples 0
+
+# Each block's shortest bench once at the crossings of the supply, temperature and passive ranges
+crossings:
+	signoff sim benches/crossings.toml tank_ac fine_mid pushing bias_start divider --samples 0 \
+		--corner fast_hot_low,slow_cold_low_rc,fast_hot_high_rc
 
 harness:
 	$(PYTHON) tools/gen_harness.py

@@ -7,13 +7,16 @@
 * Branch currents: i(v.xres.vterm) is the whole resonator, i(v.xres.vmot) the motional arm.
 *
 * FM TUNING
-* fm_typ is set at typical so that coarse 8, fine 64 runs at 2.000 GHz.
-* First tuned by AC (tank_ac's carrier finder): 2.000957 GHz at fm = 1.9665 GHz, so fm
+* fm_typ is set at typical so that the running macro at band 2, coarse 8, fine 64 gives clk_out
+* at 500 MHz. First tuned by AC (tank_ac's carrier finder): 2.000957 GHz at fm = 1.9665 GHz, so fm
 * became 1.965559 GHz. The system bench then ran 510 ppm low (clk_out 499.745 MHz). The
 * oscillation at 0.5 V differential sits below the small-signal carrier, and trapezoidal
 * integration at 2 ps lowers it by about 50 ppm by calculation, so fm was raised by
-* 2000/1998.98. The AC carrier at mid code now sits about 510 ppm above 2 GHz.
-
+* 2000/1998.98. On the cells of 6da6645 the system bench gives 2000.18 MHz and clk_out at
+* 500.035 MHz (signoff sim, typical), while tank_ac gives an AC carrier at mid code of 2001.13 MHz
+* (cells of 5182d5e, whose operating point at typical is the same).
+* Tuning the AC carrier to 2.000 GHz would put clk_out 475 ppm low, outside the output
+* frequency limit, so the running macro sets the tuning.
 .subckt bvd a b error_ppm=0 vkick=0 tkick=20p
 .param cm_val = 60f
 .param qm = 1000

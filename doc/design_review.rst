@@ -189,3 +189,46 @@ simulating the first core, bias and dividers with stand-in banks.
      - Latch self-oscillation near 2 GHz, a CML preamplifier inside 0.8 mA.
      - ``swing_margin`` (divider bench: the chain divides from 35 mV on each node at typical and
        fast_hot and from 25 mV at slow_cold), ``divide_ratio``.
+
+Corners and mismatch
+--------------------
+
+Found while bringing every row to the three corners, their mismatch samples and the crossings.
+Rows 27 to 30 were found by simulation (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Mismatch sample 1 at typical gave a conductance ratio of 1.73. The beta multiplier's pair
+       of 1 and 4 um^2 moved the core current by about a quarter either way.
+     - high
+     - Pair 8/2 and 32/2 with room under its cascodes, xrbm trimmed back to 760 uA a branch.
+     - ``gm_ratio_mismatch``, doc/failures/bias_mismatch.md, doc/attempts/gm_ratio_mismatch.md.
+   * - 28
+     - The low-frequency mode near 450 MHz at isel 7 and the lightest tank kept only 0.002 mS of
+       damping at slow_cold, and any gain added there (wider pair, flatter bias current) let it
+       grow.
+     - high
+     - Keep the 48 um pair and a bias current that rises with temperature (600 uA a branch at
+       slow_cold, 1121 uA at fast_hot).
+     - ``single_mode_isel7``, ``single_mode_extreme``, doc/failures/low_frequency_mode.md.
+   * - 29
+     - With the lower ngate of the larger pair the start-up sense device left the injector half
+       on at slow_cold, and the carrier moved 140 ppm across the supply.
+     - high
+     - Sense device 8/0.5.
+     - ``pushing``, ``bias_startup``, doc/failures/startup_sense.md.
+   * - 30
+     - slow_cold and fast_hot started the system bench from typical's kick, so their swing was
+       still settling over the 100 cycles.
+     - medium
+     - Each corner's steady run starts from its own earlier record, and the system bench reports
+       the envelope's drift.
+     - ``amplitude_drift`` (own row, at most 3% over 100 cycles), ``swing_margin``.

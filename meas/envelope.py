@@ -81,3 +81,21 @@ def exponential_window(time, signal, start=20e-9, fraction=1 / 3, cycles=50):
             f"{fraction * final:.3g} V ({fraction:.3g} of its final {final:.3g} V), "
             f"fewer than the {cycles} needed for the fit")
     return start, stop
+
+
+def drift_percent(time, signal, start, stop, cycles=100):
+    """Change of the envelope over the given number of carrier cycles, in percent.
+
+    A straight line is fitted to the half-cycle peaks between start and stop and its slope is
+    taken over cycles periods of the carrier, relative to the mean peak.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    window = (time >= start) & (time <= stop)
+    piece = signal[window] - np.mean(signal[window])
+    peaks_t, peaks_v = envelope(time[window], piece)
+    if len(peaks_t) < 20:
+        raise EnvelopeError(f"{len(peaks_t)} envelope points between {start:g} and {stop:g} s")
+    slope, _ = np.polyfit(peaks_t, peaks_v, 1)
+    period = 1.0 / frequency(time, signal - np.mean(signal[window]), start, stop)
+    return float(slope * cycles * period / np.mean(peaks_v) * 100)

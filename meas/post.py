@@ -126,6 +126,7 @@ def system(folder, settle=10e-9):
     emit("fcarrier_mhz", f_carrier / 1e6)
     emit("fout_mhz", f_out / 1e6)
     emit("divide_ratio", f_carrier / f_out)
+    emit("amplitude_drift_pct", envelope.drift_percent(time, tank, settle, stop))
     # Whole output periods, so the average holds every switching event once.
     emit("idd_ma", -clock.average(time, supply_current, edges[0], edges[-1]) * 1e3)
 

@@ -96,3 +96,29 @@ def test_too_few_exponential_cycles_fail():
         envelope.exponential_window(time, wave)
     start, stop = envelope.exponential_window(time, wave, cycles=30)
     assert stop - start == pytest.approx(20e-9, abs=2e-9)
+
+
+# AMPLITUDE DRIFT
+def drifting_tank(change, offset=0.0):
+    """2 GHz carrier whose envelope changes linearly by change (a fraction) every 100 cycles."""
+    time = np.arange(0, 50e-9, 2e-12)
+    amplitude = 0.5 * (1 + change * time / 50e-9)
+    return time, offset + amplitude * np.sin(2 * np.pi * 2e9 * time)
+
+
+@pytest.mark.parametrize("change", [0.02, -0.02, 0.06])
+def test_drift_gives_the_change_over_100_cycles(change):
+    time, tank = drifting_tank(change)
+    expected = 100 * change / (1 + change * 30e-9 / 50e-9)
+    assert envelope.drift_percent(time, tank, 10e-9, 50e-9) == pytest.approx(expected, rel=0.05)
+
+
+def test_drift_ignores_an_offset_and_reads_zero_on_a_steady_tank():
+    time, tank = drifting_tank(0.0, offset=0.3)
+    assert abs(envelope.drift_percent(time, tank, 10e-9, 50e-9)) < 0.05
+
+
+def test_drift_of_too_short_a_window_fails():
+    time, tank = drifting_tank(0.02)
+    with pytest.raises(envelope.EnvelopeError):
+        envelope.drift_percent(time, tank, 10e-9, 12e-9)

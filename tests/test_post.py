@@ -24,6 +24,7 @@ def test_system_figures_from_known_waves(tmp_path, monkeypatch, capsys):
     assert float(figures["fout_mhz"]) == pytest.approx(500.1, abs=0.02)
     assert float(figures["divide_ratio"]) == pytest.approx(4.0, abs=1e-3)
     assert float(figures["idd_ma"]) == pytest.approx(2.5, rel=1e-6)
+    assert abs(float(figures["amplitude_drift_pct"])) < 0.05
 
 
 def test_divide_by_two_is_not_taken_for_four(tmp_path, monkeypatch, capsys):

@@ -156,6 +156,7 @@ Other targets:
 |---|---|
 | `make sim` | The system bench at typical: the whole macro for 100 carrier cycles from the recorded steady state, printing carrier, output frequency, divide ratio and supply current |
 | `make steady` | Renews `benches/steady_state.spice` from a 250 ns run of the whole macro at each corner (about 95 minutes with the three corners and other runs sharing the machine) |
+| `make crossings` | Runs each block's shortest bench once at the crossings of `benches/crossings.toml` (fast and hot at 1.71 V, and the passives against the devices), recorded in `doc/crossings.md` |
 | `make harness` | Rewrites `benches/harness.spice` from `tools/gen_harness.py` |
 
 `.ci/run` needs the PDK under `$PDK_ROOT`, ngspice and `signoff` on the path, and makes its own

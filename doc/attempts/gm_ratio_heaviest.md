@@ -53,7 +53,9 @@ The larger coupling capacitor loads the drains more than it adds gate drive. A w
 at a lower overdrive and gives more gm for the same current, until its drain capacitance takes
 the gain back near 84 um. Attempts 4 and 5 were dropped because the extra gain when cold let the
 low-frequency mode grow at slow_cold (doc/failures/low_frequency_mode.md). The present bias
-gives more current when hot and less when cold, so the row is met at fast_hot and missed at
-slow_cold. There the untrimmed carrier runs about 1200 ppm low, so even a resonator 1000 ppm
-high is trimmed with a tank lighter than mid code, and the heaviest tank is reached only by a
-code loaded from outside.
+gives more current when hot and less when cold. tank_ac (signoff sim on the cells of 5182d5e)
+gives 1.74 at slow_cold, 1.9995 at typical and 2.11 at fast_hot, so the row is met only at
+fast_hot. That is the corner that needs the heaviest tank. The untrimmed carrier runs about
+1600 ppm high at fast_hot, so a resonator 1000 ppm high there asks for about 2600 ppm more
+capacitance than mid code, while at typical and slow_cold even such a resonator is trimmed
+with band 3 or lighter. The row stays pending with these figures.
