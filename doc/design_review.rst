@@ -194,7 +194,7 @@ Corners and mismatch
 --------------------
 
 Found while bringing every row to the three corners, their mismatch samples and the crossings.
-Rows 27 to 30 were found by simulation (schematic).
+Rows 27 to 31 were found by simulation (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -210,7 +210,8 @@ Rows 27 to 30 were found by simulation (schematic).
        of 1 and 4 um^2 moved the core current by about a quarter either way.
      - high
      - Pair 8/2 and 32/2 with room under its cascodes, xrbm trimmed back to 760 uA a branch.
-     - ``gm_ratio_mismatch``, doc/failures/bias_mismatch.md, doc/attempts/gm_ratio_mismatch.md.
+     - ``gm_ratio_mismatch`` (1.96 in sample 1, pending), doc/failures/bias_mismatch.md,
+       doc/attempts/gm_ratio_mismatch.md.
    * - 28
      - The low-frequency mode near 450 MHz at isel 7 and the lightest tank kept only 0.002 mS of
        damping at slow_cold, and any gain added there (wider pair, flatter bias current) let it
@@ -232,3 +233,11 @@ Rows 27 to 30 were found by simulation (schematic).
      - Each corner's steady run starts from its own earlier record, and the system bench reports
        the envelope's drift.
      - ``amplitude_drift`` (own row, at most 3% over 100 cycles), ``swing_margin``.
+   * - 31
+     - At the crossing of fast devices, 100 C and 1.89 V with high resistors and capacitors the
+       ratio falls to 1.88 at coarse 16, and at slow devices, -20 C and 1.71 V with low ones the
+       carrier moves 20.09 ppm across the supply.
+     - medium
+     - None yet. More core current at the first crossing would also raise it at slow_cold, where
+       the low-frequency mode keeps little damping.
+     - ``make crossings``, doc/crossings.md, listed in ``signoff/pending``.

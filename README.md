@@ -185,3 +185,5 @@ bias_startup.
 - `doc/attempts/` records each attempt at a limit that is still missed.
 - `doc/tank_admittance.md` shows the tank admittance at the lightest and heaviest corners.
 - `doc/bias_startup.md` records bias_start with the start-up injector removed.
+- `doc/crossings.md` gives each block's shortest bench at the crossings of the corners.
+- `doc/untrimmed_carrier.md` gives the mid-code carrier at each corner and crossing, which the band units must cover.

@@ -84,3 +84,9 @@ After the bias mirrors were widened for pushing, the patched bias_start was run 
 slow_cold on the present cells (`signoff sim ... bias_start --corner slow_cold` on a patched
 copy, schematic). The loop stayed off on both ramps, and bias_startup read at least 1039 us and
 40 us, so the row fails there as before.
+
+After the beta multiplier's pair was enlarged for mismatch and the sense device widened
+(cells of 54df12d), the patched bias_start was run again at typical and slow_cold in the same
+way. The loop stayed off on both ramps at both corners, and bias_startup read at least 1039 us
+and 40 us, so the fault still fails the row. Run X gives the unpatched bench at the three
+crossings, where the bias settles within 0.91 us (doc/crossings.md).

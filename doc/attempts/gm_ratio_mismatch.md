@@ -18,4 +18,11 @@ Attempt 2 showed that the pair, not the mirrors, set the spread. Attempt 3 narro
 but its current hardly rose with temperature, and the core then grew a low-frequency mode at
 slow_cold or lost its ratio at fast_hot (doc/failures/bias_mismatch.md). Attempt 4 keeps the
 first bias's slope with a quarter of the area of attempt 3, and xrbm brings typical back to
-760 uA a branch. tank_ac judges the row on it at every code.
+760 uA a branch.
+
+tank_ac judged attempt 4 at every code. On the cells of 5182d5e (signoff sim) the samples ran
+from 2.18 to 4.07, but there the start-up injector was still partly on and added current. With
+the sense device widened (6da6645, doc/failures/startup_sense.md) sample 1 falls to 1.96 (run H,
+samples 1.96 to 4.07), so the row stays pending with that figure. The next step would be a
+larger pair that keeps the current's slope, for example a larger K ratio with a longer xrbm, which
+was not tried.

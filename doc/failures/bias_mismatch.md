@@ -16,7 +16,9 @@ more.
 devices need less gate voltage, so xrn grew from 42 to 65 squares to keep about 0.2 V across the
 pair under its cascodes, and xrbm went from 53.5 to 51 squares to bring the core back to 760 uA
 a branch at typical. In the same scratch deck (cells of 5182d5e) the mid-code ratio over the eight
-samples runs from 2.55 to 3.52, where it ran from 2.03 to 4.01.
+samples runs from 2.55 to 3.52, where it ran from 2.03 to 4.01. Over every coarse code in
+tank_ac (run H, 54df12d) the worst sample gives 1.96, against 1.73 before, so the fix narrows the
+spread but does not yet meet the row.
 
 **Tried and dropped.** At 64 times the area (16/4 and 64/4) the spread of the core current fell
 to -7/+7% and the mid-code ratio to 3.35 to 3.79. The current then rose far less with
