@@ -50,67 +50,85 @@ tuned at typical so that band 2, coarse 8 and fine 64 give 2.000 GHz.
 
 ## Results
 
-Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Figures are from
+Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Every figure is from
 schematic netlists with kit devices, junction areas and estimated wire loads (nothing is drawn
-yet). Unless the Run column says otherwise they come from run G, which is `.ci/run` on a fresh
-clone of commit acc9479 with an empty HOME. Its verdict was SIGNOFF OPEN: every failure is on
-the pending list.
+yet). Unless the Run column says otherwise they come from run H, which is `.ci/run` on a fresh
+clone of commit 54df12d with an empty HOME. Run H listed gm_ratio_mismatch as met, which it missed
+(1.96), so its verdict is not OPEN. The next commit, 9275be2, adds that row to
+`signoff/pending` and changes nothing else but documents.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.77 | 2.58 | 2.69 | G | met |
-| gm_ratio_mismatch | at least 2 | 1.73 (sample 1), samples 1.73 to 4.63 | | | G | pending |
-| gm_ratio_heaviest (own) | at least 2 | 2.00 | 1.83 | 1.99 | G | pending |
-| single_mode | exactly 1 | 1 | 1 | 1 | G | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | G | met |
-| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | G | met |
-| coarse_range_up | at least 1024 ppm | 1099 | 1129 | 1068 | G | met |
-| coarse_range_down | at least 1024 ppm | 1081 | 1092 | 1069 | G | met |
-| coarse_step | at most 150 ppm | 133.7 to 138.1 | 134.2 to 143.0 | 133.0 to 134.1 | G | met |
-| coarse_step_mismatch | at most 150 ppm | 141.0 (8 samples) | | | G | met |
-| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1045 to 1086 | 1104 to 1139 | G | met |
-| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.28 | 1.48 to 2.01 | 1.93 to 2.48 | G | met |
-| fine_span | at least 180 ppm | 223 | 192 | 250 | G | met |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.53 to 2.46 (8 samples) | | | G | met |
-| fine_step_stretch | at most 2.0 ppm | 2.28 | 2.01 | 2.48 | G | stretch, missed |
-| pushing | at most 20 ppm | 9.6 | 7.1 | 13.8 | G | met |
-| supply_current | at most 6 mA | 2.48 mA | | | G | met |
-| bias_startup | at most 20 us | 0.47 us | 0.61 us | 0.42 us | G | met |
-| output_frequency | 499.85 to 500.15 MHz | 500.039 MHz | | | G | met |
-| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0002 | 4.0001 | G | met |
-| swing_margin (own) | at least 2 | 6.83 | 8.36 | 7.85 | G | met |
+| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | H | met |
+| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | H | pending |
+| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | H | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | H | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | H | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | H | met |
+| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | H | met |
+| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | H | met |
+| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | H | met |
+| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | H | met |
+| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | H | met |
+| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | H | met |
+| fine_span | at least 180 ppm | 223 | 192 | 250 | H | met |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.56 to 2.42 (8 samples) | | | H | met |
+| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | H | stretch, missed |
+| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | H | met |
+| supply_current | at most 6 mA | 2.48 mA | | | H | met |
+| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | H | met |
+| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | H | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0002 | 4.0000 | H, S | met |
+| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | H | met |
+| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | H, S | met |
 | startup_tau | at most 250 ns | 91 ns | | | E | pending in CI |
 | trim_residual, phase_noise, model_agreement | | not built | | | | pending |
 | rtl_bench, rtl_reset, flow_violations, flow_setup, flow_hold | | not built | | | | pending |
 
-The band rows, the heaviest and lightest tanks and the swing margin are the project's own rows
-in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio at band 4, coarse 16 and fine 128 at
-isel 5, which code_load can set. It misses at slow_cold and fast_hot, and
-`doc/attempts/gm_ratio_heaviest.md` records three attempts and the analysis. At isel 7 the same
-tank gave 2.34 at slow_cold on the earlier cells.
+Runs S (system bench at slow_cold and fast_hot, signoff sim on the cells of 6da6645, whose
+operating points equal those of 54df12d) and X (`make crossings`, doc/crossings.md) stand in
+where run H had not printed its figure when this table was written.
 
-Run E is the startup bench's netlist (schematic) at typical run outside signoff on earlier cells
-(before the band units and the bias change), because a 400 ns run of the whole macro takes over
-an hour (`make startup` is the target for it). The figure is its wave read again by the present
-post, which fits only the exponential part, from 20 ns until the envelope first reaches a third
-of its swing at 400 ns (here 20 to 224 ns), and fails where that span holds fewer than 50 carrier
-cycles. The old fit over 100 to 400 ns read 118 ns on the same wave because the limiter had
-entered.
+The band rows, the heaviest and lightest tanks, the swing margin and the amplitude drift are the
+project's own rows in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio at band 4,
+coarse 16 and fine 128 at isel 5, which code_load can set. It is met at fast_hot, the corner that
+needs that tank, and missed at typical and slow_cold after six recorded attempts
+(`doc/attempts/gm_ratio_heaviest.md`). More gain when cold would let the low-frequency mode at
+isel 7 grow (`doc/failures/low_frequency_mode.md`).
 
-The system bench starts each corner from that corner's own record in
-`benches/steady_state.spice`. The records (0.478, 0.418 and 0.550 V peak differential at
-typical, slow_cold and fast_hot) come from `make steady` on the cells of commit 31751c0, before
-the last bias change, and every corner's 250 ns run started from typical's kick, so they are
-listed as not yet renewed. From those records the whole macro at mid code runs its carrier at
-2000.20 MHz at typical, 1997.78 MHz at slow_cold and 2003.17 MHz at fast_hot (run G), with clk_out
-at a quarter of it. The untrimmed carrier therefore moves by about -1200 and +1500 ppm at those
-corners, against about 2100 ppm that two band steps on either side of band 2 move it before the
-coarse range. The supply current is 2.08 mA at
-slow_cold and 3.42 mA at fast_hot.
+gm_ratio_mismatch gave 1.73 in sample 1 in run G. The beta multiplier's pair is now 16 times
+larger, and the worst sample gives 1.96, so the row is still pending after four recorded attempts
+(`doc/failures/bias_mismatch.md`, `doc/attempts/gm_ratio_mismatch.md`). The core current stays at
+760 uA a branch at typical (250 uA x (isel + 1) in all), and is 600 uA at slow_cold and 1121 uA
+at fast_hot.
+
+The system bench and the divider's swing margin start each corner from its own record in
+`benches/steady_state.spice`. `make steady` made the records on the cells of 5182d5e, each
+corner's 250 ns run starting from that corner's earlier record: 0.493, 0.408 and 0.595 V peak
+differential at typical, slow_cold and fast_hot. The one later change to the cells, the wider
+start-up sense device of 6da6645, leaves the operating points at typical and fast_hot the same
+to four digits and moves the slow_cold core current by 0.25%. The envelope then drifts by less
+than 1% over the 100 cycles at every corner (amplitude_drift).
+
+Run E is the startup bench's netlist (schematic) at typical, run outside signoff on earlier
+cells (before the band units and the bias changes), because a 400 ns run of the whole macro
+takes over an hour (`make startup`). The figure is its wave read again by the present post,
+which fits only the exponential part, from 20 ns until the envelope first reaches a third of its
+swing at 400 ns, and fails where that span holds fewer than 50 carrier cycles. A run at
+slow_cold on the cells of 5182d5e was started and stopped unfinished to leave the machine to CI,
+so startup_tau has no figure on the present cells.
+
+The untrimmed carrier at mid code runs at 2000.18, 1997.75 and 2003.18 MHz at typical,
+slow_cold and fast_hot (system bench, run S), and the band units with the coarse range cover it
+with a resonator 1000 ppm off at every corner and crossing (`doc/untrimmed_carrier.md`). Each
+block's shortest bench was also run once at the three crossings that the corners leave out
+(`doc/crossings.md`, run X). Two figures miss there and are listed in `signoff/pending`:
+gm_ratio 1.88 with fast devices, 100 C, 1.89 V and high passives, and pushing 20.09 ppm with
+slow devices, -20 C, 1.71 V and low passives.
 
 The divider bench steps its input down from 400 to 25 mV on each tank node. The chain divides by
 exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest step, at
-slow_cold (run G).
+slow_cold, and down to 35 mV at each crossing.
 
 The pending list (`signoff/pending`) gives the reason for each open row, and also lists the
 parts that are not built yet: the Python model, the trim controller, the fine bank's layout
@@ -132,9 +150,15 @@ machine's 8 cores (two to four for the first rows, up to fourteen for the later 
 | steady (250 ns of the whole macro, three corners side by side) | about 90 min |
 | startup (400 ns of the whole macro) | 2 h 6 min (115 CPU-minutes), run E |
 
-Run G, the whole of `.ci/run`, took 78 minutes of wall time on 8 cores (547 CPU-minutes), far over the 30 minutes that
-CI aims at and inside its 120-minute limit. Its spec check alone took 64 minutes, and the two
-planted faults rerun tank_ac and bias_start at every corner.
+Run G, the whole of `.ci/run` on acc9479, took 78 minutes of wall time on 8 cores (547
+CPU-minutes), far over the 30 minutes that CI aims at and inside its 120-minute limit. Run H, on
+54df12d, started at 06:54 and had finished tank_ac, fine_ac, fine_mid and pushing by 08:12, with
+the system bench and the planted faults still to run, so it will take longer than run G. Its
+fine_ac runs alone took 44 minutes, and fine_ac is the longest path whatever the number of
+cores. Most of that time is the operating point, which ngspice solves again by gmin stepping
+(about 4.5 s for the whole macro) before each of the bench's 420 AC sweeps. In this session
+`make steady` took 88 minutes for its three corners and `make crossings` about 45 minutes with
+five runs side by side, both while other runs shared the machine.
 
 The 128 fine units dominate every run of the whole macro. On a 1 ns transient the bank's
 512 transistors and 1280 vpp capacitor models took about ten times as long as the rest of the
