@@ -156,7 +156,7 @@ CPU-minutes), far over the 30 minutes that CI aims at and inside its 120-minute 
 the system bench and the planted faults still to run, so it will take longer than run G. Its
 fine_ac runs alone took 44 minutes, and fine_ac is the longest path whatever the number of
 cores. Most of that time is the operating point, which ngspice solves again by gmin stepping
-(about 4.5 s for the whole macro) before each of the bench's 420 AC sweeps. In this session
+(about 4.5 s for the whole macro) before each of the bench's 420 AC sweeps. On the present cells
 `make steady` took 88 minutes for its three corners and `make crossings` about 45 minutes with
 five runs side by side, both while other runs shared the machine.
 
