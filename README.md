@@ -53,9 +53,10 @@ tuned at typical so that band 2, coarse 8 and fine 64 give 2.000 GHz.
 Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Every figure is from
 schematic netlists with kit devices, junction areas and estimated wire loads (nothing is drawn
 yet). Unless the Run column says otherwise they come from run H, which is `.ci/run` on a fresh
-clone of commit 54df12d with an empty HOME. Run H listed gm_ratio_mismatch as met, which it missed
-(1.96), so its verdict is not OPEN. The next commit, 9275be2, adds that row to
-`signoff/pending` and changes nothing else but documents.
+clone of commit 54df12d with an empty HOME. Its spec check failed on one row that 54df12d did not
+list, gm_ratio_mismatch (1.96), and every other failure was on the pending list. The next commit,
+9275be2, adds that row to `signoff/pending` and changes nothing else but documents. The faults
+check of run H had not finished when this was written.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -152,9 +153,8 @@ machine's 8 cores (two to four for the first rows, up to fourteen for the later 
 
 Run G, the whole of `.ci/run` on acc9479, took 78 minutes of wall time on 8 cores (547
 CPU-minutes), far over the 30 minutes that CI aims at and inside its 120-minute limit. Run H, on
-54df12d, started at 06:54 and had finished tank_ac, fine_ac, fine_mid and pushing by 08:12, with
-the system bench and the planted faults still to run, so it will take longer than run G. Its
-fine_ac runs alone took 44 minutes, and fine_ac is the longest path whatever the number of
+54df12d, spent 83 minutes (4989 s) in its spec check alone, and its faults check, which reruns
+tank_ac and bias_start at every corner, came after that. Its fine_ac runs alone took 44 minutes, and fine_ac is the longest path whatever the number of
 cores. Most of that time is the operating point, which ngspice solves again by gmin stepping
 (about 4.5 s for the whole macro) before each of the bench's 420 AC sweeps. On the present cells
 `make steady` took 88 minutes for its three corners and `make crossings` about 45 minutes with
