@@ -1,25 +1,36 @@
 fine_ac: carrier at every fine code for coarse 0, 8 and 16, span at every coarse code
-* Each fine end starts from a full 1.9 to 2.1 GHz sweep; codes between them use a
-* narrow sweep around the previous root, because a fine step moves it by about 4 kHz.
+* Each coarse code takes the macro's 2x2 tank impedance at fine 0 and adds the change of one
+* copy of the fine unit for every code line, since the corners carry no mismatch and every unit
+* sees the same nodes. The copy is driven on res_p and on res_n in both states during the first
+* four wide sweeps. At coarse 0, 8 and 16 the macro also runs at fine 128 itself, which checks
+* the sum against the whole bank switched in the macro.
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/resonator.spice
+.include $ROOT/benches/unit_copy.spice
 xres res_p res_n bvd
 iprobe res_n res_p dc 0 ac 1
+iside 0 res_p dc 0 ac 0
 
 .control
-save res_p res_n v.xres.vterm#branch
+save res_p res_n vdd xdut.vbank
+set wr_singlescale
+set wr_vecnames
 let hi = @vsup[dc]
 
 * LOOP VECTORS
 * Made before the first analysis so that they live in the const plot. A vector made
-* after an ac belongs to that ac's plot and is gone once the next ac runs.
+* after an analysis belongs to its plot and is gone once the next one runs.
 let c = 0
-let f = 0
+let i = 0
 let j = 0
-let n = 0
 let full = 0
-let ends = 0
+let bank = 0
+let supply = 0
+let tank_p = 0
+let tank_n = 0
 let fcenter = 0
+let fa = 0
+let fb = 0
 
 * CLEAR CODES
 let i = 0
@@ -33,45 +44,75 @@ while i < 128
   let i = i + 1
 end
 
+* COPY AT THE MACRO'S OPERATING POINT
+op
+let bank = v(xdut.vbank)
+let supply = v(vdd)
+let tank_p = v(res_p)
+let tank_n = v(res_n)
+alter vcopy_bank dc = $&bank
+alter vcopy_supply dc = $&supply
+alter vcopy_p dc = $&tank_p
+alter vcopy_n dc = $&tank_n
+
 let c = 0
 while c <= 16
   if c > 0
     let j = c - 1
     alter vcoarse$&j dc = $&hi
   end
-  let full = (c = 0) + (c = 8) + (c = 16)
 
-  let f = 0
-  while f <= 128
-    if f > 0
-      let j = f - 1
-      alter vfine$&j dc = $&hi
-    end
-    let ends = (f = 0) + (f = 128)
-    if ends > 0
-      ac lin 201 1.9e9 2.1e9
-      let yim = imag(1/v(res_p,res_n))
-      meas ac fest when yim=0 rise=1
-      let fcenter = fest
-    end
-    if full + ends > 0
-      let fa = fcenter - 0.4e6
-      let fb = fcenter + 0.4e6
-      ac lin 41 $&fa $&fb
-      let n = c * 1000 + f
-      wrdata fine_$&n v(res_p,res_n) i(v.xres.vterm)
-      let yim = imag(1/v(res_p,res_n))
-      meas ac fest when yim=0 rise=1
-      let fcenter = fest
-    end
-    let f = f + 1
+  * COPY STATE FOR THE WIDE SWEEP
+  if c = 1
+    alter vcopy_p acmag = 0
+    alter vcopy_n acmag = 1
+  end
+  if c = 2
+    alter vcopy_code dc = $&hi
+    alter vcopy_p acmag = 1
+    alter vcopy_n acmag = 0
+  end
+  if c = 3
+    alter vcopy_p acmag = 0
+    alter vcopy_n acmag = 1
   end
 
-  * BACK TO FINE 0
-  let i = 0
-  while i < 128
-    alter vfine$&i dc = 0
-    let i = i + 1
+  alter iprobe acmag = 1
+  alter iside acmag = 0
+  ac lin 201 1.9e9 2.1e9
+  wrdata fine_wide_$&c all
+  let yim = imag(1/v(res_p,res_n))
+  meas ac fest when yim=0 rise=1
+  let fcenter = fest
+
+  * WINDOW OVER EVERY FINE CODE
+  * The bank pulls the carrier down by about 300 ppm at most, so the window reaches 450 ppm below.
+  let fa = fcenter - 0.9e6
+  let fb = fcenter + 0.1e6
+  ac lin 101 $&fa $&fb
+  wrdata fine_diff_$&c all
+  alter iprobe acmag = 0
+  alter iside acmag = 1
+  ac lin 101 $&fa $&fb
+  wrdata fine_side_$&c all
+
+  * WHOLE BANK IN THE MACRO
+  let full = (c = 0) + (c = 8) + (c = 16)
+  if full > 0
+    let i = 0
+    while i < 128
+      alter vfine$&i dc = $&hi
+      let i = i + 1
+    end
+    alter iprobe acmag = 1
+    alter iside acmag = 0
+    ac lin 101 $&fa $&fb
+    wrdata fine_full_$&c all
+    let i = 0
+    while i < 128
+      alter vfine$&i dc = 0
+      let i = i + 1
+    end
   end
   let c = c + 1
 end

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import carrier, clock, envelope
+from . import carrier, clock, envelope, fine
 from .spicedata import DataError, read_tran, tank_admittance
 
 BAND_CODES = 5
@@ -66,23 +66,60 @@ def tank_ac(folder):
         emit("band_step_ppm", step)
 
 
-def fine_sweep(folder, coarse):
-    return [carrier_of(folder / f"fine_{coarse * 1000 + code}") for code in range(FINE_CODES)]
+def unit_step(folder):
+    """Change of one unit's 2x2 admittance from off to on, over the wide sweep."""
+    runs = []
+    for code in range(4):
+        frequency, vectors = fine.read_named(folder / f"fine_wide_{code}")
+        if code and not np.array_equal(frequency, runs[0][0]):
+            raise DataError(f"fine_wide_{code}: frequency grid differs from fine_wide_0")
+        runs.append((frequency, fine.copy_currents(vectors, 1, f"fine_wide_{code}")))
+    off = fine.unit_admittance(runs[0][1], runs[1][1])
+    on = fine.unit_admittance(runs[2][1], runs[3][1])
+    return runs[0][0], (on - off)[0]
+
+
+def fine_codes(folder, coarse, wide, step):
+    grid, diff = fine.read_named(folder / f"fine_diff_{coarse}")
+    frequency, side = fine.read_named(folder / f"fine_side_{coarse}")
+    if not np.array_equal(frequency, grid):
+        raise DataError(f"fine_side_{coarse}: frequency grid differs from fine_diff_{coarse}")
+    z0 = fine.macro_impedance(fine.tank_voltages(diff, f"fine_diff_{coarse}"),
+                              fine.tank_voltages(side, f"fine_side_{coarse}"))
+    steps = np.broadcast_to(fine.resample(wide, step, grid), (FINE_CODES - 1,) + z0.shape)
+    return grid, fine.carriers(grid, z0, steps)
 
 
 def fine_ac(folder):
-    for coarse in (0, 8, 16):
-        frequencies = fine_sweep(folder, coarse)
-        for step in carrier.steps_ppm(frequencies, frequencies[64]):
-            emit("fine_step_ppm", step)
+    wide, step = unit_step(folder)
     for coarse in range(COARSE_CODES):
-        low = carrier_of(folder / f"fine_{coarse * 1000}")
-        high = carrier_of(folder / f"fine_{coarse * 1000 + 128}")
-        emit("fine_span_ppm", (low - high) / low * 1e6)
+        grid, frequencies = fine_codes(folder, coarse, wide, step)
+        emit("fine_span_ppm", (frequencies[0] - frequencies[128]) / frequencies[0] * 1e6)
+        if coarse not in (0, 8, 16):
+            continue
+        for step_ppm in carrier.steps_ppm(frequencies, frequencies[64]):
+            emit("fine_step_ppm", step_ppm)
+        frequency, full = fine.read_named(folder / f"fine_full_{coarse}")
+        if not np.array_equal(frequency, grid):
+            raise DataError(f"fine_full_{coarse}: frequency grid differs from fine_diff_{coarse}")
+        voltage = fine.tank_voltages(full, f"fine_full_{coarse}") @ fine.DIFF
+        whole = carrier.carrier(grid, 1 / voltage, grid[0], grid[-1])
+        emit("fine_sum_error_ppm", (frequencies[128] - whole) / whole * 1e6)
 
 
 def fine_mid(folder):
-    frequencies = fine_sweep(folder, 8)
+    grid, off_p = fine.read_named(folder / "fine_diff_off_p")
+    runs = {"off_p": off_p}
+    for name in ("side_off_n", "side_on_n", "side_on_p"):
+        frequency, runs[name] = fine.read_named(folder / f"fine_{name}")
+        if not np.array_equal(frequency, grid):
+            raise DataError(f"fine_{name}: frequency grid differs from fine_diff_off_p")
+    z0 = fine.macro_impedance(fine.tank_voltages(runs["off_p"], "fine_diff_off_p"),
+                              fine.tank_voltages(runs["side_off_n"], "fine_side_off_n"))
+    currents = {name: fine.copy_currents(vectors, FINE_CODES - 1, f"fine_{name}") for name, vectors in runs.items()}
+    steps = (fine.unit_admittance(currents["side_on_p"], currents["side_on_n"])
+             - fine.unit_admittance(currents["off_p"], currents["side_off_n"]))
+    frequencies = fine.carriers(grid, z0, steps)
     for step in carrier.steps_ppm(frequencies, frequencies[64]):
         emit("fine_step_ppm", step)
     emit("fine_span_ppm", (frequencies[0] - frequencies[128]) / frequencies[0] * 1e6)

@@ -1,0 +1,128 @@
+"""Carrier at every fine code from the macro at one code and the change of each unit.
+
+The macro's tank terminals (res_p, res_n) are a 2-port. Its impedance Z0 comes from two
+analyses: 1 A into res_p and out of res_n (diff), and 1 A into res_p alone (side). Each unit
+adds a 2x2 admittance across the same terminals, read from a copy of the unit driven on res_p
+and on res_n, in both states of its code. Code n turns on units 0 to n-1, so
+
+    Y(n) = inv(Z0) + sum over i < n of (Y_on,i - Y_off,i)
+
+and the tank admittance is 1 / (e' inv(Y(n)) e) with e = (1, -1).
+"""
+
+import numpy as np
+
+from . import carrier
+from .spicedata import DataError
+
+DIFF = np.array([1.0, -1.0])
+
+
+def read_named(path):
+    """Frequency and the complex vectors of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    if len(header) < 3 or len(header) % 2 == 0 or header[0] != "frequency":
+        raise DataError(f"{path}: header is not a frequency scale and pairs of names")
+    names = header[1::2]
+    if names != header[2::2]:
+        raise DataError(f"{path}: real and imaginary columns are not paired")
+    data = read_columns_after_header(path, len(header))
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise DataError(f"{path}: frequency does not rise")
+    vectors = {}
+    for index, name in enumerate(names):
+        vectors[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    return frequency, vectors
+
+
+def read_columns_after_header(path, columns):
+    try:
+        data = np.loadtxt(path, ndmin=2, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise DataError(f"{path}: {error}") from error
+    if data.size == 0:
+        raise DataError(f"{path}: no rows")
+    if data.shape[1] != columns:
+        raise DataError(f"{path}: {data.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(data)):
+        raise DataError(f"{path}: value that is not a number")
+    return data
+
+
+def vector(vectors, name, path):
+    if name not in vectors:
+        raise DataError(f"{path}: no vector {name}")
+    return vectors[name]
+
+
+def resample(frequency, values, at):
+    """Local cubic through the four nearest points, for smooth unit admittances."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values)
+    at = np.asarray(at, dtype=float)
+    if len(frequency) < 4:
+        raise DataError("a resample needs four points or more")
+    if at.min() < frequency[0] or at.max() > frequency[-1]:
+        raise DataError("resample outside the sweep")
+    index = np.clip(np.searchsorted(frequency, at) - 2, 0, len(frequency) - 4)
+    out = np.zeros(at.shape + values.shape[1:], dtype=complex)
+    for k in range(4):
+        basis = np.ones_like(at)
+        for m in range(4):
+            if m != k:
+                basis *= (at - frequency[index + m]) / (frequency[index + k] - frequency[index + m])
+        out += basis.reshape(at.shape + (1,) * (values.ndim - 1)) * values[index + k]
+    return out
+
+
+def macro_impedance(v_diff, v_side):
+    """Z0 at each frequency from [Vp, Vn] under the diff and the side probe."""
+    v_diff = np.asarray(v_diff)
+    v_side = np.asarray(v_side)
+    z = np.empty((v_diff.shape[0], 2, 2), dtype=complex)
+    z[:, :, 0] = v_side
+    z[:, :, 1] = v_side - v_diff
+    return z
+
+
+def unit_admittance(drive_p, drive_n):
+    """Y of each unit at each frequency from its sense currents [Ip, In] under each drive.
+
+    drive_p and drive_n have the shape (units, frequencies, 2).
+    """
+    drive_p = np.asarray(drive_p)
+    drive_n = np.asarray(drive_n)
+    y = np.empty(drive_p.shape[:2] + (2, 2), dtype=complex)
+    y[:, :, :, 0] = drive_p
+    y[:, :, :, 1] = drive_n
+    return y
+
+
+def tank_admittances(z0, steps):
+    """Tank admittance at every code, from Z0 and each unit's change (units, frequencies, 2, 2)."""
+    y0 = np.linalg.inv(z0)
+    total = np.concatenate([np.zeros((1,) + y0.shape, dtype=complex), np.cumsum(steps, axis=0)])
+    z = np.linalg.inv(y0[np.newaxis] + total)
+    return 1.0 / np.einsum("i,cfij,j->cf", DIFF, z, DIFF)
+
+
+def carriers(frequency, z0, steps):
+    """Carrier at codes 0 to len(steps); each must lie inside the sweep."""
+    return [carrier.carrier(frequency, y, frequency[0], frequency[-1])
+            for y in tank_admittances(z0, steps)]
+
+
+def copy_currents(vectors, units, path):
+    """Sense currents [Ip, In] of each copy, shape (units, frequencies, 2)."""
+    return np.stack([np.stack([vector(vectors, f"vsense_p{unit}#branch", path),
+                               vector(vectors, f"vsense_n{unit}#branch", path)], axis=-1)
+                     for unit in range(units)])
+
+
+def tank_voltages(vectors, path):
+    return np.stack([vector(vectors, "res_p", path), vector(vectors, "res_n", path)], axis=-1)
