@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build. Each finding below names the
-case that failed, the fix taken into the plan, and the bench or row in this repository that
-covers it. Where that bench or row is not built yet, the finding is listed in
-``signoff/pending`` under the part it waits for.
+The plan was reviewed twice before and during the first build, and a third time once the macro
+had landed. Each finding below names the case that failed, the fix taken into the plan, and the
+bench or row in this repository that covers it. Where that bench or row is not built yet, the
+finding is listed in ``signoff/pending`` under the part it waits for.
 
 First review
 ------------
@@ -241,3 +241,82 @@ Rows 27 to 31 were found by simulation (schematic).
      - None yet. More core current at the first crossing would also raise it at slow_cold, where
        the low-frequency mode keeps little damping.
      - ``make crossings``, doc/crossings.md, listed in ``signoff/pending``.
+
+Third review
+------------
+
+The plan for the trim controller, the model and CI's run time was read again against the
+landed macro (cells of 9275be2), with scratch runs at typical and signoff's mismatch samples.
+Rows 32 to 39 are its findings in the order of that review. Rows 33 and 34 are taken up once the
+whole specification is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - CI took 73 to 89 minutes of its 120 with startup_tau outside it, and the layout, the
+       model and the controller's flow were still to come. Each analysis of the whole macro
+       after the first costs 2 s idle and 3.5 to 5 s loaded, against 0.15 to 0.2 s without the
+       fine bank and the dividers, and tank_ac ran 14 times a CI run.
+     - high
+     - Benches counted in analyses and time points: fine benches from unit copies, a short
+       tank_ac with a second tank bench at the corners, each bias ramp its own run, startup at
+       a longer trapezoidal step after a recorded comparison.
+     - CI wall time and CPU-minutes in the README, ``startup_tau`` at every corner,
+       doc/failures/run_time.md.
+   * - 33
+     - Over the eight fixed-seed samples the core current runs from 1149 to 1656 uA at typical,
+       because the beta multiplier keeps only about 60 mV across its resistor, and sample 1
+       gives a ratio of 1.96.
+     - high
+     - A spread of about 6% (sigma) that keeps the current's rise with temperature, once the
+       whole specification is built.
+     - ``gm_ratio_mismatch`` (pending, four recorded attempts).
+   * - 34
+     - The gm margins are thin and pull against the low-frequency mode, and the fixed tank MIM
+       costs about a quarter of every ratio.
+     - medium
+     - The fixed MIM is the designer's lever, taken up with row 33 once the whole
+       specification is built.
+     - ``gm_ratio``, ``single_mode_isel7``, ``make crossings``.
+   * - 35
+     - The trim bench's table gives the AC carrier, 340 to 624 ppm above the running macro, so
+       at fast_hot with a resonator 1000 ppm high the trim fails or clears by 5 ppm.
+     - high
+     - The trim bench takes the running carrier at mid code from its own short transient and
+       adds the model's offsets. Reach is counted at the band in use.
+     - ``trim_residual`` (not built yet).
+   * - 36
+     - A phase-noise swing from the core current and the resonator alone reads 8 to 13 dB
+       optimistic, and an impedance from the small-signal admittance about 25 dB more.
+     - high
+     - Swing from the corner's steady record, impedance from the susceptance slope with the
+       real part at zero, tested on an LC tank.
+     - ``phase_noise`` (not built yet).
+   * - 37
+     - The run-cost plan could not reach its target: bias_start already had no resonator, and
+       the fine benches' 2285 analyses cost 133 to 190 CPU-minutes whatever else changed.
+     - high
+     - A budget table per bench, the per-analysis overhead shown before it is relied on, each
+       bias ramp its own run.
+     - README budget table, doc/failures/run_time.md.
+   * - 38
+     - A model built from the same block ACs as the full AC it is checked against agrees by
+       construction.
+     - medium
+     - The model is an abstraction checked against the full AC, with the large-signal shift as
+       a function of swing.
+     - ``model_agreement`` (not built yet).
+   * - 39
+     - An oscillator that never starts leaves busy high with neither done nor fail, and a
+       code_load pulse shorter than a ref_clk period shows the fused codes only for the pulse.
+     - medium
+     - A watchdog of 16 ref_clk cycles after the gate closes, and a code_load flag set with no
+       clock.
+     - ``rtl_bench`` (not built yet).
