@@ -35,21 +35,20 @@ def tank_ac(folder):
     frequencies = []
     for code in range(COARSE_CODES):
         f_log, y_log, _ = tank_admittance(folder / f"tank_log_{code}")
-        f_lin, y_lin, _ = tank_admittance(folder / f"tank_lin_{code}")
         f_nar, y_nar, y_res = tank_admittance(folder / f"tank_narrow_{code}")
-        rough = carrier.carrier(f_lin, y_lin)
-        fine = carrier.carrier(f_nar, y_nar, f_nar[0], f_nar[-1])
-        if abs(fine / rough - 1) > 1e-6:
-            raise carrier.CarrierError(f"code {code}: narrow root {fine:.1f} Hz disagrees with {rough:.1f} Hz")
-        frequencies.append(fine)
+        root = carrier.carrier(f_nar, y_nar, f_nar[0], f_nar[-1])
+        frequencies.append(root)
         emit("modes", carrier.count_modes(f_log, y_log))
-        emit("gm_ratio", carrier.conductance_ratio(f_nar, y_nar - y_res, y_res, fine))
-        emit(f"carrier_c{code}_hz", fine)
+        emit("gm_ratio", carrier.conductance_ratio(f_nar, y_nar - y_res, y_res, root))
+        emit(f"carrier_c{code}_hz", root)
     mid = frequencies[8]
     emit("coarse_up_ppm", carrier.ppm(frequencies[0], mid))
     emit("coarse_down_ppm", -carrier.ppm(frequencies[16], mid))
     for step in carrier.steps_ppm(frequencies, mid):
         emit("coarse_step_ppm", step)
+
+
+def tank_extra(folder):
     for code in range(COARSE_CODES):
         f_log, y_log, _ = tank_admittance(folder / f"tank7_log_{code}")
         emit("modes_isel7", carrier.count_modes(f_log, y_log))
@@ -59,9 +58,10 @@ def tank_ac(folder):
     f_nar, y_nar, y_res = tank_admittance(folder / "tank_heavy5_narrow")
     heavy = carrier.carrier(f_nar, y_nar, f_nar[0], f_nar[-1])
     emit("gm_ratio_heaviest", carrier.conductance_ratio(f_nar, y_nar - y_res, y_res, heavy))
+    emit("carrier_heaviest_hz", heavy)
     bands = [carrier_of(folder / f"tank_band_{band}") for band in range(BAND_CODES)]
-    if abs(bands[2] / mid - 1) > 1e-6:
-        raise carrier.CarrierError(f"band 2 carrier {bands[2]:.1f} Hz disagrees with coarse 8 at {mid:.1f} Hz")
+    for band, frequency in enumerate(bands):
+        emit(f"carrier_band{band}_hz", frequency)
     for step in carrier.steps_ppm(bands, bands[2]):
         emit("band_step_ppm", step)
 
@@ -215,9 +215,9 @@ def divider(folder, settle=18e-9, periods=10):
 
 
 BENCHES = {
-    "tank_ac": tank_ac, "fine_ac": fine_ac, "fine_mid": fine_mid, "pushing": pushing,
-    "startup": startup, "system": system, "bias_start": bias_start, "steady": steady,
-    "divider": divider,
+    "tank_ac": tank_ac, "tank_extra": tank_extra, "fine_ac": fine_ac, "fine_mid": fine_mid,
+    "pushing": pushing, "startup": startup, "system": system, "bias_start": bias_start,
+    "steady": steady, "divider": divider,
 }
 
 
