@@ -26,7 +26,7 @@ startup:
 
 # Each block's shortest bench once at the crossings of the supply, temperature and passive ranges
 crossings:
-	signoff sim benches/crossings.toml tank_ac fine_mid pushing bias_start divider --samples 0 \
+	signoff sim benches/crossings.toml tank_ac tank_extra fine_mid pushing bias_start divider --samples 0 \
 		--corner fast_hot_low,slow_cold_low_rc,fast_hot_high_rc
 
 harness:

@@ -26,7 +26,7 @@ Found by hand calculation against the plan, with no simulation.
      - high
      - Corner near 300 MHz (11 x 11.2 um MIM, res_high_po 1.41 x 4.4 um), R of the
        same resistor as the beta multiplier.
-     - ``single_mode``, ``single_mode_isel7`` (tank_ac, 200 points a decade), ``startup_tau``
+     - ``single_mode``, ``single_mode_isel7`` (tank_extra, 200 points a decade), ``startup_tau``
        (growth checked at the carrier), doc/tank_admittance.md.
    * - 2
      - A 2.15 pF tank needs over 3.9 mS of negative conductance, more than a latch-free pair gives
@@ -111,7 +111,7 @@ simulating the first core, bias and dividers with stand-in banks.
        150 ppm cannot cover.
      - high
      - Four band units of about 1000 ppm, searched before the coarse code.
-     - ``band_step`` (tank_ac, 1045 to 1139 ppm over the three corners). ``trim_residual``
+     - ``band_step`` (tank_extra, 1045 to 1139 ppm over the three corners). ``trim_residual``
        (not built yet).
    * - 13
      - The system bench borrowed typical's swing at every corner.
@@ -162,7 +162,7 @@ simulating the first core, bias and dividers with stand-in banks.
      - The lightest tank has the least damping of the low-frequency mode.
      - high
      - Count modes at the lightest and heaviest tanks as well.
-     - ``single_mode_extreme`` (tank_ac, lightest and heaviest tanks at isel 5 and 7).
+     - ``single_mode_extreme`` (tank_extra, lightest and heaviest tanks at isel 5 and 7).
    * - 22
      - Band switches that are on push through their Ron.
      - medium
@@ -172,7 +172,7 @@ simulating the first core, bias and dividers with stand-in banks.
      - A band step below 810 ppm was asked for, which a 900 to 1000 ppm step fails.
      - medium
      - Each band step between 850 and 1400 ppm.
-     - ``band_step`` (tank_ac, every step at every corner).
+     - ``band_step`` (tank_extra, every step at every corner).
    * - 24
      - A start while code_load is high runs a search on loaded codes.
      - medium

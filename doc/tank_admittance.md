@@ -24,10 +24,10 @@ coarse 16 (heaviest tank). Both are AC runs of the schematic with fine 64 and is
 
 The low-frequency zero of Im(Y) is where the differential mode of the coupling network would
 grow. Its real part stays positive by 2 mS or more at these two ends, so the carrier is the only
-growing mode. The margin shrinks as gm rises, which is why tank_ac also counts modes at isel 7.
+growing mode. The margin shrinks as gm rises, which is why tank_extra counts modes at isel 7.
 
 The figures were read from scratch decks equal to tank_ac's log sweep, run on the committed
 cells with the tuned resonator. A log sweep of 200 points a decade steps about 23 MHz near
 2 GHz, so the frequencies of the two zeros near the carrier are good to that step only. The
-carrier itself comes from tank_ac's linear and narrow sweeps. `tools/plot_tank.py` redraws the
+carrier itself comes from the window sweeps of tank_ac (of tank_extra for the band codes and the heaviest tank). `tools/plot_tank.py` redraws the
 plot from any tank_log file of a tank_ac run.
