@@ -131,8 +131,13 @@ def system(folder, settle=10e-9):
     emit("idd_ma", -clock.average(time, supply_current, edges[0], edges[-1]) * 1e3)
 
 
-def bias_settle(time, current, ramp, name, floor=250e-6):
+def bias_settle(time, current, ramp, name, floor=250e-6, shortest=30e-6):
     """Settling time after the ramp, or the rest of the run where the bias never started."""
+    # A loop that never starts reads the rest of the run, which must be long enough to fail
+    # the 20 us row.
+    if time[-1] - ramp < shortest:
+        raise DataError(f"{name} ramp: run ends {(time[-1] - ramp) * 1e6:.3g} us after the ramp, "
+                        f"under {shortest * 1e6:.3g} us")
     final = clock.average(time, current, time[-1] - 5e-6, time[-1])
     # A loop left at zero current would settle at once to its own leakage. Below one step of
     # the DAC the bias has not started, so the time left after the ramp is reported as a lower
@@ -145,10 +150,10 @@ def bias_settle(time, current, ramp, name, floor=250e-6):
 
 
 def bias_start(folder):
-    time, (fast, slow) = read_tran(folder / "bias_start_wave", 2)
     # Sensed currents flow into the core, so they read positive.
-    emit("settle_us", bias_settle(time, fast, 1e-6, "fast") * 1e6)
-    emit("settle_us", bias_settle(time, slow, 1e-3, "slow") * 1e6)
+    for name, ramp in (("fast", 1e-6), ("slow", 1e-3)):
+        time, (current,) = read_tran(folder / f"bias_start_{name}", 1)
+        emit("settle_us", bias_settle(time, current, ramp, name) * 1e6)
 
 
 def steady_amplitudes(folder):

@@ -152,37 +152,57 @@ def test_startup_fits_the_exponential_part(tmp_path, capsys):
     assert post.main(["post", "startup", str(tmp_path)]) == 1
 
 
-def bias_wave(start, tau, level=1.5e-3):
-    time = np.linspace(0, 1.04e-3, 20801)
+def bias_wave(start, tau, stop, level=1.5e-3):
+    time = np.arange(0, stop + 25e-9, 50e-9)
     return time, level * (1 - np.exp(-np.maximum(time - start, 0) / tau))
 
 
+def write_bias(folder, fast, slow):
+    write_tran(folder / "bias_start_fast", *fast)
+    write_tran(folder / "bias_start_slow", *slow)
+
+
+def bias_figures(folder, capsys):
+    assert post.main(["post", "bias_start", str(folder)]) == 0
+    output = capsys.readouterr()
+    return [float(line.split(" = ")[1]) for line in output.out.splitlines()], output.err
+
+
 def test_bias_start_settling_of_each_ramp(tmp_path, capsys):
-    time, fast = bias_wave(1e-6, 2e-6)
-    _, slow = bias_wave(1e-3, 4e-6)
-    write_tran(tmp_path / "bias_start_wave", time, fast, slow)
-    assert post.main(["post", "bias_start", str(tmp_path)]) == 0
-    values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
+    write_bias(tmp_path, bias_wave(1e-6, 2e-6, 41e-6), bias_wave(1e-3, 4e-6, 1.04e-3))
+    values, _ = bias_figures(tmp_path, capsys)
     assert values == pytest.approx([2 * np.log(20), 4 * np.log(20)], rel=0.02)
 
 
 def test_bias_left_at_leakage_reports_the_rest_of_the_run(tmp_path, capsys):
-    time, fast = bias_wave(1e-6, 2e-6)
-    leakage = 1e-11 * np.ones_like(time)
-    write_tran(tmp_path / "bias_start_wave", time, fast, leakage)
-    assert post.main(["post", "bias_start", str(tmp_path)]) == 0
-    output = capsys.readouterr()
-    values = [float(line.split(" = ")[1]) for line in output.out.splitlines()]
+    fast = bias_wave(1e-6, 2e-6, 41e-6)
+    slow = bias_wave(1e-3, 4e-6, 1.04e-3)
+    fast_leakage = (fast[0], 1e-11 * np.ones_like(fast[0]))
+    slow_leakage = (slow[0], 1e-11 * np.ones_like(slow[0]))
+
+    write_bias(tmp_path, fast, slow_leakage)
+    values, errors = bias_figures(tmp_path, capsys)
     assert values == pytest.approx([2 * np.log(20), 40], rel=0.02)
-    assert "slow ramp" in output.err and "not started" in output.err
+    assert "slow ramp" in errors and "not started" in errors
 
-    write_tran(tmp_path / "bias_start_wave", time, leakage, fast)
-    assert post.main(["post", "bias_start", str(tmp_path)]) == 0
-    values = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()]
-    assert values[0] == pytest.approx(1039, rel=1e-3)
+    write_bias(tmp_path, fast_leakage, slow)
+    values, errors = bias_figures(tmp_path, capsys)
+    assert values == pytest.approx([40, 4 * np.log(20)], rel=0.02)
+    assert "fast ramp" in errors and "not started" in errors
 
 
-def test_missing_bias_start_wave_fails(tmp_path):
+def test_bias_run_too_short_to_fail_a_dead_loop(tmp_path, capsys):
+    write_bias(tmp_path, bias_wave(1e-6, 2e-6, 21e-6), bias_wave(1e-3, 4e-6, 1.04e-3))
     assert post.main(["post", "bias_start", str(tmp_path)]) == 1
-    (tmp_path / "bias_start_wave").write_text("0 1e-3\n")
+    assert "fast ramp: run ends 20 us after the ramp" in capsys.readouterr().err
+
+
+def test_missing_or_garbled_bias_start_wave_fails(tmp_path):
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1
+    write_tran(tmp_path / "bias_start_fast", *bias_wave(1e-6, 2e-6, 41e-6))
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1
+    (tmp_path / "bias_start_slow").write_text("0 1e-3\n5e-4 garbled\n")
+    assert post.main(["post", "bias_start", str(tmp_path)]) == 1
+    time, current = bias_wave(1e-3, 4e-6, 1.04e-3)
+    write_tran(tmp_path / "bias_start_slow", time, current, current)
     assert post.main(["post", "bias_start", str(tmp_path)]) == 1
