@@ -20,7 +20,7 @@ steady:
 	signoff sim benches/long.toml steady --samples 0
 	$(PYTHON) tools/record_steady.py build/signoff/long.sim.steady/spec/steady
 
-# Start-up from a 10 mV kick at every corner, over an hour a corner, too long for CI
+# Start-up from a 10 mV kick at every corner at half the step that CI takes
 startup:
 	signoff sim benches/long.toml startup --samples 0
 

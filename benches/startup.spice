@@ -19,7 +19,15 @@ while i < 128
   alter vfine$&i dc = $&hi
   let i = i + 1
 end
-tran 2p 400n 0 2p
+
+* 15 ps unless startup_step is set (make startup halves it). Trapezoidal integration keeps
+* the envelope's growth at this step, and a longer one saves nothing because the step
+* control rejects more of its steps.
+if $?startup_step = 0
+  set startup_step = 15p
+end
+tran $startup_step 400n 0 $startup_step
+rusage traniter tranpoints accept rejected
 wrdata startup_wave v(res_p,res_n)
 echo "startup_done = 1"
 .endc

@@ -59,6 +59,14 @@ def test_fit_returns_two_c_over_g_for_a_growing_tank():
         2 * capacitance / -conductance, rel=0.01)
 
 
+def test_fit_holds_at_the_startup_step():
+    # 15 ps leaves about 33 points a carrier cycle for the half-cycle peaks
+    time, wave = linear_tank(-35e-6, step=15e-12)
+    start, stop = envelope.exponential_window(time, wave)
+    assert envelope.growth_tau(time, wave, start, stop) == pytest.approx(100e-9, rel=0.005)
+    assert envelope.frequency(time, wave, start, stop) == pytest.approx(2e9, rel=1e-4)
+
+
 def test_decaying_tank_gives_a_negative_tau():
     capacitance, conductance = 1.75e-12, +20e-6
     time, wave = linear_tank(conductance, capacitance)
