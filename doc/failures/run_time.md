@@ -23,3 +23,15 @@ as its rows need.
   the sum against the whole bank switched in the macro at coarse 0, 8 and 16 (own row
   fine_sum). fine_mid has a copy for each code line, each with its own mismatch draw. At typical
   the sum gave every fine step of the old direct sweep at coarse 8 within 0.0007 ppm.
+- tank_ac keeps the locked rows alone, 35 analyses a run in place of 84, with one window sweep
+  a code placed from the previous root. The isel 7 counts, the band steps and the extreme tanks
+  went to tank_extra (28 analyses), which runs at the three corners only, since no mismatch row
+  or fault reads it.
+- bias_start runs one copy of the circuit for each ramp, the 1 ms ramp at a 1 us maximum step,
+  about 2000 time points in place of 20,800 of two copies. The settling times are the same to
+  the printed digit (doc/bias_startup.md).
+- startup runs in CI at a 15 ps maximum step. At typical its tau is 0.72% above the 2 ps run
+  (doc/startup_step.md), and `make startup` repeats it at 7.5 ps.
+
+We also found that a long logarithmic sweep is not free. Each of tank_ac's 1401-point sweeps
+costs about 2 ms a point, so its 17 log sweeps are now about 60% of that bench.
