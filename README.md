@@ -137,33 +137,45 @@ with its own configuration, and the remaining planted faults.
 
 ## Run times
 
-Measured here with `signoff sim`, one ngspice thread a run, while other runs shared the
-machine's 8 cores (two to four for the first rows, up to fourteen for the later ones).
+Every op or AC analysis of the whole macro after the first costs about 2 s on an idle machine
+and 3.5 to 5 s loaded, almost all of it the set-up that ngspice repeats before each analysis
+(doc/failures/run_time.md). A bench's cost is therefore counted in analyses, or in time points
+for a transient, and each bench takes as few as its rows need. The fine benches take the
+macro's 2x2 tank impedance at fine 0 and add the change of each unit from a copy of the unit
+beside the macro (`meas/fine.py`), and fine_ac checks that sum against the whole bank switched
+in the macro at coarse 0, 8 and 16 (own row fine_sum).
 
-| Run | Time |
-|---|---|
-| tank_ac at one corner (17 coarse codes at isel 5 and 7, band codes, lightest and heaviest tanks) | 13 to 25 min |
-| fine_ac at one corner (all fine codes at coarse 0, 8 and 16, ends at every coarse code) | 26 to 50 min |
-| fine_mid | 10 min 13 s |
-| pushing at one corner | about 1 min |
-| divider at one corner | about 2 min |
-| bias_start (ramps of 1 us and 1 ms, 50 ns step) | 13 to 32 min |
-| steady (250 ns of the whole macro, three corners side by side) | about 90 min |
-| startup (400 ns of the whole macro) | 2 h 6 min (115 CPU-minutes), run E |
+The budget below gives each bench's cost per run, measured with `signoff sim` at one thread
+while two to six other runs shared the machine's 8 cores. Runs T, B, F and S are signoff sim
+on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corner), ec8d231
+(fine benches) and 30f687b (startup, every corner), and run Q is signoff sim of pushing, divider
+and system at typical on 0002ce0.
 
-Run G, the whole of `.ci/run` on acc9479, took 78 minutes of wall time on 8 cores (547
-CPU-minutes), far over the 30 minutes that CI aims at and inside its 120-minute limit. Run H, on
-54df12d, spent 83 minutes (4989 s) in its spec check alone, and its faults check, which reruns
-tank_ac and bias_start at every corner, came after that. Its fine_ac runs alone took 44 minutes, and fine_ac is the longest path whatever the number of
-cores. Most of that time is the operating point, which ngspice solves again by gmin stepping
-(about 4.5 s for the whole macro) before each of the bench's 420 AC sweeps. On the present cells
-`make steady` took 88 minutes for its three corners and `make crossings` about 45 minutes with
-five runs side by side, both while other runs shared the machine.
+| Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |
+|---|---|---|---|---|---|
+| tank_ac | 17 coarse codes at isel 5 | 35 AC | 14 (3 corners, 8 samples, 3 fault reruns) | 2.4 to 2.6 | T |
+| tank_extra | band codes, lightest and heaviest tanks, isel 7 counts | 28 AC | 3 corners | 2.2 to 2.4 | T |
+| fine_ac | 17 coarse codes at fine 0 with one unit copy, whole bank at coarse 0, 8, 16 | 1 op, 54 AC | 3 corners | 2.2 at typical | F |
+| fine_mid | coarse 8 at fine 0 with 128 unit copies | 1 op, 5 AC | 8 samples | 0.9 (7.8 for the 8 samples) | F |
+| pushing | mid code at five supplies | 10 AC | 3 corners | 0.4 | Q |
+| divider | divider chain at nine swings | 9 x 40 ns | 3 corners | 0.9 | Q |
+| system | whole macro, 100 carrier cycles at 2 ps | 25,000 points | 3 corners | 6.1 at typical | Q |
+| bias_start | one copy for each ramp, 1 us and 1 ms | about 900 + 1080 points | 6 (3 corners, 3 fault reruns) | 0.4 | B |
+| startup | whole macro, 400 ns at 15 ps | 30,000 to 47,600 points | 3 corners | 8.9 to 15.2 | S |
 
-The 128 fine units dominate every run of the whole macro. On a 1 ns transient the bank's
-512 transistors and 1280 vpp capacitor models took about ten times as long as the rest of the
-macro. The 400 ns start-up run is therefore a make target (`make startup`, in
-`benches/long.toml`) and not part of CI, and its row stays pending.
+That is about 130 CPU-minutes of simulation, against 547 in run G. The fine_mid figure was
+also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
+(ec8d231 against 819bf53, three runs each in turn): medians of 56 s and 367 s of CPU, a ratio
+of 0.165.
+
+Against the direct sweep of every code, the sum gave every fine step at coarse 8 and typical
+within 0.0007 ppm and the span within 0.002 ppm (signoff sim of both fine_mid decks on ec8d231
+and 819bf53). The fine_ac steps and spans equal run H's to the printed digits at every corner,
+and the tank benches give run H's figures at every corner.
+
+The long runs stay make targets. `make steady` took 88 minutes for its three corners and
+`make crossings` about 45 minutes with five runs side by side, both on earlier tank and fine
+benches. The start-up comparison between step lengths is in doc/startup_step.md.
 
 ## Running
 
@@ -181,7 +193,8 @@ Other targets:
 | `make sim` | The system bench at typical: the whole macro for 100 carrier cycles from the recorded steady state, printing carrier, output frequency, divide ratio and supply current |
 | `make steady` | Renews `benches/steady_state.spice` from a 250 ns run of the whole macro at each corner (about 95 minutes with the three corners and other runs sharing the machine) |
 | `make crossings` | Runs each block's shortest bench once at the crossings of `benches/crossings.toml` (fast and hot at 1.71 V, and the passives against the devices), recorded in `doc/crossings.md` |
-| `make harness` | Rewrites `benches/harness.spice` from `tools/gen_harness.py` |
+| `make startup` | The startup bench at half its CI step (7.5 ps) at every corner, `benches/long.toml` |
+| `make harness` | Rewrites `benches/harness.spice` and the fine unit copies (`benches/unit_copy.spice`, `benches/unit_copies.spice`) from `tools/gen_harness.py` |
 
 `.ci/run` needs the PDK under `$PDK_ROOT`, ngspice and `signoff` on the path, and makes its own
 Python environment (numpy, pytest) outside the tree. It passes with an empty HOME.
@@ -199,8 +212,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 
 The measurements that the benches' post-processing uses (`meas/`) are project code with their
 own tests in `tests/`. The planted circuit faults are `tests/faults/dac_legs_swapped.patch`,
-which must fail gm_ratio, and `tests/faults/no_startup_injector.patch`, which must fail
-bias_startup.
+which must fail gm_ratio on tank_ac, and `tests/faults/no_startup_injector.patch`, which must
+fail bias_startup. The second fails it at typical and slow_cold, where the loop stays off on
+both ramps. At fast_hot leakage starts the loop without the injector in 10.3 us on the 1 us
+ramp, inside the limit, on the old bench as on the present one (doc/bias_startup.md).
 
 ## Documents
 
@@ -210,4 +225,5 @@ bias_startup.
 - `doc/tank_admittance.md` shows the tank admittance at the lightest and heaviest corners.
 - `doc/bias_startup.md` records bias_start with the start-up injector removed.
 - `doc/crossings.md` gives each block's shortest bench at the crossings of the corners.
+- `doc/startup_step.md` compares startup_tau at the 2 ps step and at the longer steps that CI may take.
 - `doc/untrimmed_carrier.md` gives the mid-code carrier at each corner and crossing, which the band units must cover.
