@@ -148,7 +148,7 @@ in the macro at coarse 0, 8 and 16 (own row fine_sum).
 The budget below gives each bench's cost per run, measured with `signoff sim` at one thread
 while two to six other runs shared the machine's 8 cores. Runs T, B, F and S are signoff sim
 on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corner), ec8d231
-(fine benches) and 30f687b (startup, every corner), and run Q is signoff sim of pushing, divider
+(fine benches) and 30f687b and 838f444 (startup, every corner), and run Q is signoff sim of pushing, divider
 and system at typical on 0002ce0.
 
 | Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |
@@ -161,9 +161,9 @@ and system at typical on 0002ce0.
 | divider | divider chain at nine swings | 9 x 40 ns | 3 corners | 0.9 | Q |
 | system | whole macro, 100 carrier cycles at 2 ps | 25,000 points | 3 corners | 6.1 at typical | Q |
 | bias_start | one copy for each ramp, 1 us and 1 ms | about 900 + 1080 points | 6 (3 corners, 3 fault reruns) | 0.4 | B |
-| startup | whole macro, 400 ns at 15 ps | 30,000 to 47,600 points | 3 corners | 8.9 to 15.2 | S |
+| startup | whole macro, 400 ns at 15 ps | 30,000 to 47,600 points | 3 corners | 8.9 to 22 | S |
 
-That is about 130 CPU-minutes of simulation, against 547 in run G. The fine_mid figure was
+That is about 130 to 150 CPU-minutes of simulation, against 547 in run G. The fine_mid figure was
 also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
 (ec8d231 against 819bf53, three runs each in turn): medians of 56 s and 367 s of CPU, a ratio
 of 0.165.
