@@ -13,7 +13,7 @@ and the tank admittance is 1 / (e' inv(Y(n)) e) with e = (1, -1).
 import numpy as np
 
 from . import carrier
-from .spicedata import DataError
+from .spicedata import DataError, read_columns
 
 DIFF = np.array([1.0, -1.0])
 
@@ -30,7 +30,7 @@ def read_named(path):
     names = header[1::2]
     if names != header[2::2]:
         raise DataError(f"{path}: real and imaginary columns are not paired")
-    data = read_columns_after_header(path, len(header))
+    data = read_columns(path, len(header), header_lines=1)
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise DataError(f"{path}: frequency does not rise")
@@ -38,20 +38,6 @@ def read_named(path):
     for index, name in enumerate(names):
         vectors[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
     return frequency, vectors
-
-
-def read_columns_after_header(path, columns):
-    try:
-        data = np.loadtxt(path, ndmin=2, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise DataError(f"{path}: {error}") from error
-    if data.size == 0:
-        raise DataError(f"{path}: no rows")
-    if data.shape[1] != columns:
-        raise DataError(f"{path}: {data.shape[1]} columns, expected {columns}")
-    if not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: value that is not a number")
-    return data
 
 
 def vector(vectors, name, path):

@@ -7,10 +7,10 @@ class DataError(Exception):
     pass
 
 
-def read_columns(path, columns):
+def read_columns(path, columns, header_lines=0):
     """Rows of a wrdata file as a 2-D array with exactly `columns` columns."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(path, ndmin=2, skiprows=header_lines)
     except (OSError, ValueError) as error:
         raise DataError(f"{path}: {error}") from error
     if data.size == 0:

@@ -4,6 +4,7 @@ import pytest
 from bvd import chip, parallel_frequency, resonator
 from meas import carrier, fine, post
 from meas.spicedata import DataError
+from printed import figures
 
 CHIP = 0.75e-12
 SHUNT = 40e-15  # each tank node to ground, 20 fF differential
@@ -114,14 +115,6 @@ def mid_folder(folder, unit_capacitance):
     write_named(folder / "fine_side_off_n", frequency, {**tank(side), **unit_currents(frequency, 128, off, "n")})
     write_named(folder / "fine_side_on_n", frequency, {**tank(side), **unit_currents(frequency, 128, on, "n")})
     write_named(folder / "fine_side_on_p", frequency, {**tank(side), **unit_currents(frequency, 128, on, "p")})
-
-
-def figures(capsys):
-    out = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        out.setdefault(name, []).append(float(value))
-    return out
 
 
 def test_fine_mid_steps_follow_each_unit_in_code_order(tmp_path, capsys):

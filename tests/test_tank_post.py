@@ -3,6 +3,7 @@ import pytest
 
 from bvd import chip, parallel_frequency, resonator, write_ac
 from meas import post
+from printed import figures
 
 LOG = np.logspace(3, 10, 7 * 200 + 1)
 COARSE_FF = 15e-15
@@ -69,14 +70,6 @@ def extra_folder(folder, band_order=range(5)):
     for file_index, number in enumerate(band_order):
         write_tank(folder / f"tank_band_{file_index}", window(parallel_frequency(band(number)), 2e6, 1e6, 301),
                    band(number))
-
-
-def figures(capsys):
-    out = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = line.split(" = ")
-        out.setdefault(name, []).append(float(value))
-    return out
 
 
 def ratio_at(frequency, conductance):
