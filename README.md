@@ -52,48 +52,54 @@ tuned at typical so that band 2, coarse 8 and fine 64 give 2.000 GHz.
 
 Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Every figure is from
 schematic netlists with kit devices, junction areas and estimated wire loads (nothing is drawn
-yet). Unless the Run column says otherwise they come from run H, which is `.ci/run` on a fresh
-clone of commit 54df12d with an empty HOME. Its spec check failed on one row that 54df12d did not
-list, gm_ratio_mismatch (1.96), and every other failure was on the pending list. The next commit,
-9275be2, adds that row to `signoff/pending` and changes nothing else but documents. The faults
-check of run H had not finished when this was written.
+yet). Unless the Run column says otherwise they come from run J, which is `.ci/run` on a fresh
+clone of commit 4d5d436 with an empty HOME. Its verdict was SIGNOFF OPEN: every failure is on the
+pending list, and the faults check caught both planted faults.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | H | met |
-| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | H | pending |
-| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | H | pending |
-| single_mode | exactly 1 | 1 | 1 | 1 | H | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | H | met |
-| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | H | met |
-| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | H | met |
-| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | H | met |
-| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | H | met |
-| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | H | met |
-| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | H | met |
-| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | H | met |
-| fine_span | at least 180 ppm | 223 | 192 | 250 | H | met |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.56 to 2.42 (8 samples) | | | H | met |
-| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | H | stretch, missed |
-| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | H | met |
-| supply_current | at most 6 mA | 2.48 mA | | | H | met |
-| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | H | met |
-| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | H | met |
-| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0002 | 4.0000 | H, S | met |
-| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | H | met |
-| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | H, S | met |
-| startup_tau | at most 250 ns | 91 ns | | | E | pending in CI |
+| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | J | met |
+| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | J | pending |
+| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | J | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | J | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | J | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | J | met |
+| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | J | met |
+| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | J | met |
+| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | J | met |
+| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | J | met |
+| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | J | met |
+| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | J | met |
+| fine_span | at least 180 ppm | 223 | 192 | 250 | J | met |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | J | met |
+| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | J | stretch, missed |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | J | met |
+| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | J | met |
+| supply_current | at most 6 mA | 2.48 mA | | | J | met |
+| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | J | met |
+| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | J | met |
+| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | J | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | J | met |
+| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | J | met |
+| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | J | met |
 | trim_residual, phase_noise, model_agreement | | not built | | | | pending |
 | rtl_bench, rtl_reset, flow_violations, flow_setup, flow_hold | | not built | | | | pending |
 
-Runs S (system bench at slow_cold and fast_hot, signoff sim on the cells of 6da6645, whose
-operating points equal those of 54df12d) and X (`make crossings`, doc/crossings.md) stand in
-where run H had not printed its figure when this table was written.
+Run J took 28.1 minutes of wall time (1687 s) and 179 CPU-minutes on 8 cores (10,680 s of user
+and 49 s of system time, read by `/usr/bin/time` around `.ci/run`): 24 minutes in the spec
+check and 3.8 minutes in the faults check. That is inside CI's 50 minutes and 350 CPU-minutes,
+and under the 220 CPU-minutes that would let it land within 120 minutes on two cores. Run H had
+spent 83 minutes in its spec check alone.
 
-The band rows, the heaviest and lightest tanks, the swing margin and the amplitude drift are the
-project's own rows in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio at band 4,
-coarse 16 and fine 128 at isel 5, which code_load can set. It is met at fast_hot, the corner that
-needs that tank, and missed at typical and slow_cold after six recorded attempts
+The faults check reran gm_ratio with `dac_legs_swapped` at every corner, where 35 of the 51
+ratios fell below 2 (worst 1.49 at slow_cold), and bias_startup with `no_startup_injector`,
+which read 40 us at typical (the loop never started). At fast_hot leakage starts the loop
+without the injector (doc/bias_startup.md).
+
+The band rows, the heaviest and lightest tanks, the swing margin, the amplitude drift and
+fine_sum are the project's own rows in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio
+at band 4, coarse 16 and fine 128 at isel 5, which code_load can set. It is met at fast_hot, the
+corner that needs that tank, and missed at typical and slow_cold after six recorded attempts
 (`doc/attempts/gm_ratio_heaviest.md`). More gain when cold would let the low-frequency mode at
 isel 7 grow (`doc/failures/low_frequency_mode.md`).
 
@@ -103,6 +109,18 @@ larger, and the worst sample gives 1.96, so the row is still pending after four 
 760 uA a branch at typical (250 uA x (isel + 1) in all), and is 600 uA at slow_cold and 1121 uA
 at fast_hot.
 
+fine_mid takes each fine step from a copy of its unit beside the macro, with the copy's own
+mismatch draw, added to the macro's tank impedance at fine 0 of the same sample. Its spread is
+therefore that of the units, 1.90 to 2.05 ppm. Run H's direct sweep of every code read 1.56 to
+2.42 ppm over the same eight seeds. The direct sweep run again here on samples 1 and 2 read 1.88
+to 2.04 ppm (signoff sim of fine_mid on 819bf53), in line with the copies. The other six samples
+were not swept directly again, so the cause of run H's wider spread is not known.
+
+startup_tau is the fit over the exponential part of the envelope, from 20 ns until it first
+reaches a third of its swing at 400 ns, at a 15 ps maximum step. At typical that reads 0.72%
+above the 2 ps run (90.98 against 90.33 ns, doc/startup_step.md), and `make startup` repeats
+the bench at 7.5 ps.
+
 The system bench and the divider's swing margin start each corner from its own record in
 `benches/steady_state.spice`. `make steady` made the records on the cells of 5182d5e, each
 corner's 250 ns run starting from that corner's earlier record: 0.493, 0.408 and 0.595 V peak
@@ -111,21 +129,14 @@ start-up sense device of 6da6645, leaves the operating points at typical and fas
 to four digits and moves the slow_cold core current by 0.25%. The envelope then drifts by less
 than 1% over the 100 cycles at every corner (amplitude_drift).
 
-Run E is the startup bench's netlist (schematic) at typical, run outside signoff on earlier
-cells (before the band units and the bias changes), because a 400 ns run of the whole macro
-takes over an hour (`make startup`). The figure is its wave read again by the present post,
-which fits only the exponential part, from 20 ns until the envelope first reaches a third of its
-swing at 400 ns, and fails where that span holds fewer than 50 carrier cycles. A run at
-slow_cold on the cells of 5182d5e was started and stopped unfinished to leave the machine to CI,
-so startup_tau has no figure on the present cells.
-
 The untrimmed carrier at mid code runs at 2000.18, 1997.75 and 2003.18 MHz at typical,
-slow_cold and fast_hot (system bench, run S), and the band units with the coarse range cover it
-with a resonator 1000 ppm off at every corner and crossing (`doc/untrimmed_carrier.md`). Each
-block's shortest bench was also run once at the three crossings that the corners leave out
-(`doc/crossings.md`, run X). Two figures miss there and are listed in `signoff/pending`:
-gm_ratio 1.88 with fast devices, 100 C, 1.89 V and high passives, and pushing 20.09 ppm with
-slow devices, -20 C, 1.71 V and low passives.
+slow_cold and fast_hot (system bench, signoff sim on 6da6645), and the band units with the
+coarse range cover it with a resonator 1000 ppm off at every corner and crossing
+(`doc/untrimmed_carrier.md`). Each block's shortest bench was also run once at the three
+crossings that the corners leave out (`make crossings` on 6da6645, doc/crossings.md, on the benches of that time).
+Two figures miss there and are listed in `signoff/pending`: gm_ratio 1.88 with fast devices,
+100 C, 1.89 V and high passives, and pushing 20.09 ppm with slow devices, -20 C, 1.71 V and low
+passives.
 
 The divider bench steps its input down from 400 to 25 mV on each tank node. The chain divides by
 exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest step, at
@@ -148,8 +159,8 @@ in the macro at coarse 0, 8 and 16 (own row fine_sum).
 The budget below gives each bench's cost per run, measured with `signoff sim` at one thread
 while two to six other runs shared the machine's 8 cores. Runs T, B, F and S are signoff sim
 on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corner), ec8d231
-(fine benches) and 30f687b and 838f444 (startup, every corner), and run Q is signoff sim of pushing, divider
-and system at typical on 0002ce0.
+(fine benches) and 30f687b and 838f444 (startup, every corner). Run Q is signoff sim at typical
+of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench is the same.
 
 | Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |
 |---|---|---|---|---|---|
@@ -163,8 +174,8 @@ and system at typical on 0002ce0.
 | bias_start | one copy for each ramp, 1 us and 1 ms | about 900 + 1080 points | 6 (3 corners, 3 fault reruns) | 0.4 | B |
 | startup | whole macro, 400 ns at 15 ps | 30,000 to 47,600 points | 3 corners | 8.9 to 22 | S |
 
-That is about 130 to 150 CPU-minutes of simulation, against 547 in run G. The fine_mid figure was
-also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
+That is about 130 to 150 CPU-minutes of simulation, against 547 in run G. Run J, with every
+run sharing the machine, took 179 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
 (ec8d231 against 819bf53, three runs each in turn): medians of 56 s and 367 s of CPU, a ratio
 of 0.165.
 
