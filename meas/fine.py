@@ -40,6 +40,14 @@ def read_named(path):
     return frequency, vectors
 
 
+def read_on_grid(path, grid):
+    """Vectors of a file whose frequencies must be exactly those of another sweep."""
+    frequency, vectors = read_named(path)
+    if not np.array_equal(frequency, grid):
+        raise DataError(f"{path}: frequency grid differs from the sweep it is combined with")
+    return vectors
+
+
 def vector(vectors, name, path):
     if name not in vectors:
         raise DataError(f"{path}: no vector {name}")
@@ -87,6 +95,11 @@ def unit_admittance(drive_p, drive_n):
     y[:, :, :, 0] = drive_p
     y[:, :, :, 1] = drive_n
     return y
+
+
+def unit_steps(off_p, off_n, on_p, on_n):
+    """Change of each unit's Y from off to on, from its sense currents under the four runs."""
+    return unit_admittance(on_p, on_n) - unit_admittance(off_p, off_n)
 
 
 def tank_admittances(z0, steps):

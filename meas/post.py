@@ -68,22 +68,15 @@ def tank_extra(folder):
 
 def unit_step(folder):
     """Change of one unit's 2x2 admittance from off to on, over the wide sweep."""
-    runs = []
-    for code in range(4):
-        frequency, vectors = fine.read_named(folder / f"fine_wide_{code}")
-        if code and not np.array_equal(frequency, runs[0][0]):
-            raise DataError(f"fine_wide_{code}: frequency grid differs from fine_wide_0")
-        runs.append((frequency, fine.copy_currents(vectors, 1, f"fine_wide_{code}")))
-    off = fine.unit_admittance(runs[0][1], runs[1][1])
-    on = fine.unit_admittance(runs[2][1], runs[3][1])
-    return runs[0][0], (on - off)[0]
+    wide, first = fine.read_named(folder / "fine_wide_0")
+    runs = [first] + [fine.read_on_grid(folder / f"fine_wide_{code}", wide) for code in (1, 2, 3)]
+    currents = [fine.copy_currents(vectors, 1, f"fine_wide_{code}") for code, vectors in enumerate(runs)]
+    return wide, fine.unit_steps(*currents)[0]
 
 
 def fine_codes(folder, coarse, wide, step):
     grid, diff = fine.read_named(folder / f"fine_diff_{coarse}")
-    frequency, side = fine.read_named(folder / f"fine_side_{coarse}")
-    if not np.array_equal(frequency, grid):
-        raise DataError(f"fine_side_{coarse}: frequency grid differs from fine_diff_{coarse}")
+    side = fine.read_on_grid(folder / f"fine_side_{coarse}", grid)
     z0 = fine.macro_impedance(fine.tank_voltages(diff, f"fine_diff_{coarse}"),
                               fine.tank_voltages(side, f"fine_side_{coarse}"))
     steps = np.broadcast_to(fine.resample(wide, step, grid), (FINE_CODES - 1,) + z0.shape)
@@ -99,26 +92,20 @@ def fine_ac(folder):
             continue
         for step_ppm in carrier.steps_ppm(frequencies, frequencies[64]):
             emit("fine_step_ppm", step_ppm)
-        frequency, full = fine.read_named(folder / f"fine_full_{coarse}")
-        if not np.array_equal(frequency, grid):
-            raise DataError(f"fine_full_{coarse}: frequency grid differs from fine_diff_{coarse}")
+        full = fine.read_on_grid(folder / f"fine_full_{coarse}", grid)
         voltage = fine.tank_voltages(full, f"fine_full_{coarse}") @ fine.DIFF
         whole = carrier.carrier(grid, 1 / voltage, grid[0], grid[-1])
         emit("fine_sum_error_ppm", (frequencies[128] - whole) / whole * 1e6)
 
 
 def fine_mid(folder):
-    grid, off_p = fine.read_named(folder / "fine_diff_off_p")
-    runs = {"off_p": off_p}
-    for name in ("side_off_n", "side_on_n", "side_on_p"):
-        frequency, runs[name] = fine.read_named(folder / f"fine_{name}")
-        if not np.array_equal(frequency, grid):
-            raise DataError(f"fine_{name}: frequency grid differs from fine_diff_off_p")
-    z0 = fine.macro_impedance(fine.tank_voltages(runs["off_p"], "fine_diff_off_p"),
+    # Copies off under the diff and side probes, then on, each driven on res_p and on res_n.
+    names = ("diff_off_p", "side_off_n", "side_on_p", "side_on_n")
+    grid, first = fine.read_named(folder / f"fine_{names[0]}")
+    runs = dict(zip(names, [first] + [fine.read_on_grid(folder / f"fine_{name}", grid) for name in names[1:]]))
+    z0 = fine.macro_impedance(fine.tank_voltages(runs["diff_off_p"], "fine_diff_off_p"),
                               fine.tank_voltages(runs["side_off_n"], "fine_side_off_n"))
-    currents = {name: fine.copy_currents(vectors, FINE_CODES - 1, f"fine_{name}") for name, vectors in runs.items()}
-    steps = (fine.unit_admittance(currents["side_on_p"], currents["side_on_n"])
-             - fine.unit_admittance(currents["off_p"], currents["side_off_n"]))
+    steps = fine.unit_steps(*[fine.copy_currents(runs[name], FINE_CODES - 1, f"fine_{name}") for name in names])
     frequencies = fine.carriers(grid, z0, steps)
     for step in carrier.steps_ppm(frequencies, frequencies[64]):
         emit("fine_step_ppm", step)
