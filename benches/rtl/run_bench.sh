@@ -1,0 +1,117 @@
+#!/usr/bin/env bash
+set -euo pipefail
+root="$(cd "$(dirname "$0")/../.." && pwd)"
+cd "$root"
+
+build="${SIGNOFF_DIR:-build/rtl_bench}"
+mkdir -p "$build"
+build="$(cd "$build" && pwd)"
+rm -f "$build"/*.log "$build"/*.exit
+cases=tests/cases
+started=$SECONDS
+
+for tool in verilator g++ make; do
+  command -v "$tool" >/dev/null || { echo "rtl_bench: $tool is not installed" >&2; exit 1; }
+done
+for corner in typical slow_cold fast_hot synthetic; do
+  [[ -s "$cases/trim_table_$corner.txt" ]] || { echo "rtl_bench: $cases/trim_table_$corner.txt is missing" >&2; exit 1; }
+done
+
+# BUILD
+# One thread, and -O2 without -march=native, which gcc 12 miscompiles.
+verilator --cc --exe --build --no-timing -O2 --build-jobs 1 \
+  -CFLAGS "-O2 -std=c++17" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
+  --top-module trim_core -Mdir "$build/obj" -o trim_bench \
+  rtl/*.sv benches/rtl/trim_bench.cpp >"$build/build.log" 2>&1 \
+  || { tail -n 30 "$build/build.log" >&2; echo "rtl_bench: build failed" >&2; exit 1; }
+bench="$build/obj/trim_bench"
+
+# CHECKER SELF-TEST
+"$bench" --selftest >"$build/selftest.log" 2>&1 || true
+if ! grep -q '^selftest_failures = ' "$build/selftest.log"; then
+  cat "$build/selftest.log" >&2
+  echo "rtl_bench: the checker self-test printed no result" >&2
+  exit 1
+fi
+selftest_failures=$(sed -n 's/^selftest_failures = //p' "$build/selftest.log")
+grep ' result=fail' "$build/selftest.log" || true
+
+# RUNS
+# Two runs at a time, each on one table; every run ends with a summary line.
+runs=(
+  "typical sweep,unreachable,boundary,control,selfcheck"
+  "slow_cold sweep,unreachable,boundary,control"
+  "fast_hot sweep,unreachable,boundary,control"
+  "synthetic sweep,ends"
+)
+run_one() {
+  local corner=$1 groups=$2 code=0
+  "$bench" --table "$cases/trim_table_$corner.txt" --label "$corner" --cases "$groups" \
+    >"$build/$corner.log" 2>&1 || code=$?
+  echo "$code" >"$build/$corner.exit"
+}
+pids=()
+for run in "${runs[@]}"; do
+  read -r corner groups <<<"$run"
+  if (( ${#pids[@]} == 2 )); then
+    wait "${pids[0]}"
+    pids=("${pids[@]:1}")
+  fi
+  run_one "$corner" "$groups" &
+  pids+=($!)
+done
+for pid in "${pids[@]}"; do wait "$pid"; done
+
+failures=$selftest_failures
+failing=()
+(( selftest_failures == 0 )) || failing+=("checker_selftest")
+for run in "${runs[@]}"; do
+  read -r corner groups <<<"$run"
+  log="$build/$corner.log"
+  summary=$(grep "^summary $corner " "$log" || true)
+  if [[ "$(cat "$build/$corner.exit")" != 0 || -z "$summary" ]]; then
+    tail -n 20 "$log" >&2
+    echo "rtl_bench: the run on $corner crashed or printed no summary" >&2
+    exit 1
+  fi
+  grep -E '^(case|selfcheck) ' "$log"
+  counted=$(grep -c '^case ' "$log" || true)
+  failed=$(grep -c '^case .* result=fail' "$log" || true)
+  if [[ "$summary" != "summary $corner cases=$counted failures=$failed" ]]; then
+    echo "rtl_bench: $corner printed $counted cases and $failed failures against '$summary'" >&2
+    exit 1
+  fi
+  failures=$(( failures + failed ))
+  while read -r name; do failing+=("$name"); done < <(sed -n 's/^case \([^ ]*\) .*result=fail.*/\1/p' "$log")
+
+  # The deliberately wrong expectation must be seen to fail
+  if [[ "$groups" == *selfcheck* ]]; then
+    if ! grep -q '^selfcheck .* result=fail' "$log"; then
+      failures=$(( failures + 1 ))
+      failing+=("$corner/selfcheck_not_failed")
+    fi
+  fi
+done
+
+# PRESCALER
+if [[ -f benches/rtl/run_prescaler.sh ]]; then
+  prescaler_log="$build/prescaler.log"
+  if ! bash benches/rtl/run_prescaler.sh >"$prescaler_log" 2>&1; then
+    cat "$prescaler_log" >&2
+    echo "rtl_bench: the prescaler bench did not run" >&2
+    exit 1
+  fi
+  prescaler=$(sed -n 's/^prescaler_failures = \([0-9][0-9]*\)$/\1/p' "$prescaler_log")
+  [[ -n "$prescaler" ]] || { cat "$prescaler_log" >&2; echo "rtl_bench: no prescaler_failures line" >&2; exit 1; }
+  echo "prescaler_failures = $prescaler"
+  failures=$(( failures + prescaler ))
+  (( prescaler == 0 )) || failing+=("prescaler")
+else
+  echo "prescaler: benches/rtl/run_prescaler.sh is not in the tree, counted as a failure"
+  failures=$(( failures + 1 ))
+  failing+=("prescaler_bench_missing")
+fi
+
+echo "run time = $(( SECONDS - started )) s"
+for name in "${failing[@]}"; do echo "failing: $name"; done
+echo "failures = $failures"
