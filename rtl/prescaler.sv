@@ -10,22 +10,24 @@ module prescaler (
   assign stage_clk[0] = clk_in;
 
   // STAGES
-  // The inverter after each register is both the toggle feedback and the next stage's clock. It
-  // is a module of its own so that synthesis cannot fold it into the next register's clock
-  // polarity, and each generated clock can be declared on a gate rather than on a register
-  // output. The release of rst_n is not synchronised here, because a release near a clk_in edge
-  // only moves the phase of the divided clock.
-  for (genvar i = 0; i < 4; i++) begin : gen_stage
+  // Each divided clock is taken from an inverter after its register, where the flow declares the
+  // generated clock. The flow defines SKY130_CELLS to get a library cell there, because Yosys
+  // would fold a plain inverter into the next register's clock polarity and leave the clock on a
+  // register output. SYNTHESIS is not used for this, since read_slang defines it for any run.
+  // The release of rst_n is not synchronised, since a release near a clk_in edge only moves the
+  // phase of the divided clock.
+  for (genvar i = 0; i < 4; i++) begin : g_stage
     logic state;
-    logic state_n;
-
-    clock_inverter gate (.a(state), .y(state_n));
 
     always_ff @(posedge stage_clk[i] or negedge rst_n)
       if (!rst_n) state <= 1'b0;
-      else        state <= state_n;
+      else        state <= ~state;
 
-    assign stage_clk[i+1] = state_n;
+`ifdef SKY130_CELLS
+    sky130_fd_sc_hd__clkinv_1 u_gate (.A(state), .Y(stage_clk[i+1]));
+`else
+    assign stage_clk[i+1] = ~state;
+`endif
   end
 
   assign clk_out = stage_clk[4];

@@ -23,13 +23,13 @@ module trim_ctrl #(
 
   logic count_clk;
 
-  prescaler divider (.clk_in, .rst_n, .clk_out(count_clk));
+  prescaler u_prescaler (.clk_in, .rst_n, .clk_out(count_clk));
 
   trim_core #(
     .WINDOW_CYCLES  (WINDOW_CYCLES),
     .SETTLE_CYCLES  (SETTLE_CYCLES),
     .WATCHDOG_CYCLES(WATCHDOG_CYCLES)
-  ) core (
+  ) u_core (
     .ref_clk,
     .rst_n,
     .start,

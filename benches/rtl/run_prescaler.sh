@@ -12,7 +12,7 @@ for tool in iverilog vvp; do
   fi
 done
 
-iverilog -g2012 -s prescaler_tb -o "$out/prescaler_tb.vvp" "$root/rtl/prescaler.sv" "$root/rtl/clock_inverter.sv" "$root/benches/rtl/prescaler_tb.sv"
+iverilog -g2012 -s prescaler_tb -o "$out/prescaler_tb.vvp" "$root/rtl/prescaler.sv" "$root/benches/rtl/prescaler_tb.sv"
 vvp -n "$out/prescaler_tb.vvp" | tee "$out/prescaler_tb.log"
 
 if ! grep -Eq '^prescaler_failures = [0-9]+$' "$out/prescaler_tb.log"; then
