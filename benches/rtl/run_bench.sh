@@ -26,6 +26,10 @@ verilator --cc --exe --build --no-timing -O2 --build-jobs 1 \
   || { tail -n 30 "$build/build.log" >&2; echo "rtl_bench: build failed" >&2; exit 1; }
 bench="$build/obj/trim_bench"
 
+for corner in typical slow_cold fast_hot synthetic; do
+  "$bench" --check-table --table "$cases/trim_table_$corner.txt" >/dev/null || exit 1
+done
+
 # CHECKER SELF-TEST
 "$bench" --selftest >"$build/selftest.log" 2>&1 || true
 if ! grep -q '^selftest_failures = ' "$build/selftest.log"; then
@@ -35,6 +39,7 @@ if ! grep -q '^selftest_failures = ' "$build/selftest.log"; then
 fi
 selftest_failures=$(sed -n 's/^selftest_failures = //p' "$build/selftest.log")
 grep ' result=fail' "$build/selftest.log" || true
+echo "checker self-test: $selftest_failures failures"
 
 # RUNS
 # Two runs at a time, each on one table; every run ends with a summary line.
@@ -86,7 +91,9 @@ for run in "${runs[@]}"; do
 
   # The deliberately wrong expectation must be seen to fail
   if [[ "$groups" == *selfcheck* ]]; then
-    if ! grep -q '^selfcheck .* result=fail' "$log"; then
+    if grep -q '^selfcheck .* result=fail' "$log"; then
+      echo "selfcheck: the deliberately wrong expectation failed, as it must"
+    else
       failures=$(( failures + 1 ))
       failing+=("$corner/selfcheck_not_failed")
     fi

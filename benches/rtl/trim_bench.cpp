@@ -138,7 +138,7 @@ Residual residual_rule(const Table& table, const Codes& codes, double error_ppm,
   return {error, step, 2 * std::fabs(error) <= step + 2};
 }
 
-// The contract's search on ideal counts, rounded to whole counts.
+// The trim search of the architecture on ideal counts, rounded to whole counts.
 struct Reference {
   Codes codes;
   bool fail = false;
@@ -937,7 +937,7 @@ std::vector<double> parse_errors(const std::string& text) {
 
 int usage() {
   std::fprintf(stderr,
-               "usage: trim_bench --table PATH [--label NAME] [--errors FIRST:LAST:STEP|E1,E2,...]\n"
+               "usage: trim_bench --table PATH [--check-table] [--label NAME] [--errors FIRST:LAST:STEP|E1,E2,...]\n"
                "                  [--cases sweep,unreachable,boundary,ends,control,selfcheck]\n"
                "       trim_bench --selftest\n");
   return 2;
@@ -947,9 +947,14 @@ int usage() {
 
 int main(int argc, char** argv) {
   std::string table_path, cases = "sweep", errors_text = "-1000:1000:100";
+  bool check_only = false;
   for (int i = 1; i < argc; ++i) {
     const std::string option = argv[i];
     if (option == "--selftest") return selftest();
+    if (option == "--check-table") {
+      check_only = true;
+      continue;
+    }
     if (i + 1 >= argc) return usage();
     const std::string value = argv[++i];
     if (option == "--table") table_path = value;
@@ -965,6 +970,10 @@ int main(int argc, char** argv) {
   if (!load_table(table_path, table, error)) {
     std::fprintf(stderr, "trim_bench: %s\n", error.c_str());
     return 2;
+  }
+  if (check_only) {
+    std::printf("table %s: %zu codes\n", table_path.c_str(), table.hz.size());
+    return 0;
   }
   if (label.empty()) label = table_path;
   const std::vector<double> errors = parse_errors(errors_text);
