@@ -85,13 +85,13 @@ module trim_sequencer #(
   assign above     = measured > target;  // code too light, more capacitance needed
 
   // SEARCH ARITHMETIC
-  logic [7:0] trial;
-  logic [7:0] next_low;
-  logic [7:0] next_high;
-  logic [7:0] next_mid;
-  logic       bisect_more;
-  logic       keep_low;
-  logic [7:0] nearest;
+  logic [7:0]  trial;
+  logic [7:0]  next_low;
+  logic [7:0]  next_high;
+  logic [7:0]  next_mid;
+  logic        bisect_more;
+  logic        keep_low;
+  logic [7:0]  nearest;
   logic [21:0] final_error_twice;
   logic [21:0] fail_margin;
   logic        fine_fail;
@@ -102,7 +102,7 @@ module trim_sequencer #(
   assign next_mid    = 8'((9'(next_low) + 9'(next_high)) >> 1);
   assign bisect_more = (next_high - next_low) > 8'd1;
 
-  // The current count belongs to hi here, and a tie keeps lo.
+  // In the last step of a search the measured count is that of hi, and a tie keeps lo.
   assign keep_low = error_low <= error;
   assign nearest  = keep_low ? low : high;
 
