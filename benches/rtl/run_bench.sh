@@ -6,14 +6,15 @@ cd "$root"
 build="${SIGNOFF_DIR:-build/rtl_bench}"
 mkdir -p "$build"
 build="$(cd "$build" && pwd)"
-rm -f "$build"/*.log "$build"/*.exit
 cases=tests/cases
+corners=(typical slow_cold fast_hot synthetic)
+for corner in "${corners[@]}"; do rm -f "$build/$corner.log" "$build/$corner.exit"; done
 started=$SECONDS
 
 for tool in verilator g++ make; do
   command -v "$tool" >/dev/null || { echo "rtl_bench: $tool is not installed" >&2; exit 1; }
 done
-for corner in typical slow_cold fast_hot synthetic; do
+for corner in "${corners[@]}"; do
   [[ -s "$cases/trim_table_$corner.txt" ]] || { echo "rtl_bench: $cases/trim_table_$corner.txt is missing" >&2; exit 1; }
 done
 
@@ -26,7 +27,7 @@ verilator --cc --exe --build --no-timing -O2 --build-jobs 1 \
   || { tail -n 30 "$build/build.log" >&2; echo "rtl_bench: build failed" >&2; exit 1; }
 bench="$build/obj/trim_bench"
 
-for corner in typical slow_cold fast_hot synthetic; do
+for corner in "${corners[@]}"; do
   "$bench" --check-table --table "$cases/trim_table_$corner.txt" >/dev/null || exit 1
 done
 
