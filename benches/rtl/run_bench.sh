@@ -120,6 +120,6 @@ else
   failing+=("prescaler_bench_missing")
 fi
 
-echo "run time = $(( SECONDS - started )) s"
+echo "run time: $(( SECONDS - started )) s"
 for name in "${failing[@]}"; do echo "failing: $name"; done
 echo "failures = $failures"
