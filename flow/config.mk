@@ -32,6 +32,7 @@ export TNS_END_PERCENT = 100
 # arrival, so timing is repaired only once the SDC has been read again after CTS.
 # SDC_FILE is unset at that stage, so the hook finds the SDC under its own name.
 export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL = $(FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export TRIM_CTRL_SDC = $(SDC_FILE)
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/prescaler_report.tcl

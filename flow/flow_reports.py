@@ -1,6 +1,6 @@
 """Figures of the stock flow, read from its own reports."""
 
-import re
+import json
 import sys
 from pathlib import Path
 
@@ -9,39 +9,48 @@ class ReportError(Exception):
     pass
 
 
-def route_violations(text):
-    """Count of violations in TritonRoute's DRC report (5_route_drc.rpt)."""
+def metric(path, key):
+    """One figure from a stage's metrics report, an error where the file or the key is missing."""
+    try:
+        value = json.loads(Path(path).read_text())[key]
+    except (OSError, ValueError) as error:
+        raise ReportError(f"{path}: {error}") from error
+    except KeyError as error:
+        raise ReportError(f"{path}: no {key}") from error
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ReportError(f"{path}: {key} is {value!r}")
+    return value
+
+
+def drc_entries(path):
+    """Count of violations listed in TritonRoute's DRC report, which is empty when it found none."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ReportError(str(error)) from error
     return sum(1 for line in text.splitlines() if line.startswith("violation type:"))
 
 
-def worst_slacks(text):
-    """Setup and hold worst slack in ns from the finish report's report_worst_slack section.
+def figures(work):
+    """Route violations and the worst setup and hold slack over every corner of the flow's session."""
+    work = Path(work)
+    logs = work / "logs/sky130hd/trim_ctrl/base"
+    reports = work / "reports/sky130hd/trim_ctrl/base"
 
-    OpenSTA's report_worst_slack takes the worst over every corner of the session.
-    """
-    match = re.search(r"^finish report_worst_slack\n-+\n(.*?)\n=+", text, re.S | re.M)
-    if not match:
-        raise ReportError("no report_worst_slack section")
-    slacks = {}
-    for line in match.group(1).splitlines():
-        found = re.fullmatch(r"worst slack (max|min) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)", line.strip())
-        if found:
-            slacks[found.group(1)] = float(found.group(2))
-        elif line.strip():
-            raise ReportError(f"unparsed line: {line!r}")
-    if set(slacks) != {"max", "min"}:
-        raise ReportError(f"worst slack lines missing, found {sorted(slacks)}")
-    return slacks["max"], slacks["min"]
+    violations = metric(logs / "5_2_route.json", "detailedroute__route__drc_errors")
+    listed = drc_entries(reports / "5_route_drc.rpt")
+    if listed != violations:
+        raise ReportError(f"5_route_drc.rpt lists {listed} violations, the route metrics {violations}")
+
+    setup = metric(logs / "6_report.json", "finish__timing__setup__ws")
+    hold = metric(logs / "6_report.json", "finish__timing__hold__ws")
+    return int(violations), setup, hold
 
 
-def main(reports):
-    reports = Path(reports)
+def main(work):
     try:
-        drc = (reports / "5_route_drc.rpt").read_text()
-        finish = (reports / "6_finish.rpt").read_text()
-        violations = route_violations(drc)
-        setup, hold = worst_slacks(finish)
-    except (OSError, ReportError) as error:
+        violations, setup, hold = figures(work)
+    except ReportError as error:
         print(f"flow_reports: {error}", file=sys.stderr)
         return 1
     print(f"route_violations = {violations}")

@@ -26,4 +26,4 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOM
 fi
 
 # FIGURES
-python3 "$root/flow/flow_reports.py" "$work/reports/sky130hd/trim_ctrl/base"
+python3 "$root/flow/flow_reports.py" "$work"

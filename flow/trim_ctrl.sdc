@@ -16,9 +16,11 @@ foreach stage {0 1 2 3} name {clk_div2 clk_div4 clk_div8 count_clk} {
   set source $gate
 }
 
-# code_load clocks the load flag with no other clock running. The period is
-# nominal, since the pin carries one edge at power-up or at a fuse restore.
-create_clock -name code_load -period 100 [get_ports code_load]
+# code_load clocks the load flag with no other clock running, and its period
+# is nominal. The clock is declared on the flag's own clock pin, because from
+# the port it would spread through the output multiplexers and the tree
+# builder would buffer every bank output as a clock net.
+create_clock -name code_load -period 100 [get_pins {u_core.load_flag*/CLK}]
 
 set_clock_uncertainty -setup 0.1 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]

@@ -1,23 +1,8 @@
+import json
+
 import pytest
 
 from flow import flow_reports
-
-FINISH = """
-==========================================================================
-finish report_wns
---------------------------------------------------------------------------
-wns max -0.12
-
-==========================================================================
-finish report_worst_slack
---------------------------------------------------------------------------
-worst slack max -0.12
-worst slack min 0.034
-
-==========================================================================
-finish report_clock_min_period
---------------------------------------------------------------------------
-"""
 
 DRC = """violation type: Short
 \tsrcs: net1 net2
@@ -28,29 +13,39 @@ violation type: Metal Spacing
 """
 
 
-def test_worst_slacks_read_setup_then_hold():
-    assert flow_reports.worst_slacks(FINISH) == (-0.12, 0.034)
+def write_run(work, drc=DRC, route=None, finish=None):
+    logs = work / "logs/sky130hd/trim_ctrl/base"
+    reports = work / "reports/sky130hd/trim_ctrl/base"
+    logs.mkdir(parents=True)
+    reports.mkdir(parents=True)
+    route = {"detailedroute__route__drc_errors": 2} if route is None else route
+    finish = {"finish__timing__setup__ws": -0.12, "finish__timing__hold__ws": 0.034} if finish is None else finish
+    (logs / "5_2_route.json").write_text(json.dumps(route))
+    (logs / "6_report.json").write_text(json.dumps(finish))
+    if drc is not None:
+        (reports / "5_route_drc.rpt").write_text(drc)
 
 
-def test_missing_hold_line_fails():
-    with pytest.raises(flow_reports.ReportError):
-        flow_reports.worst_slacks(FINISH.replace("worst slack min 0.034\n", ""))
-
-
-def test_unparsed_slack_line_fails():
-    with pytest.raises(flow_reports.ReportError):
-        flow_reports.worst_slacks(FINISH.replace("0.034", "INF"))
-
-
-def test_route_violations_counted_per_entry():
-    assert flow_reports.route_violations(DRC) == 2
-    assert flow_reports.route_violations("") == 0
-
-
-def test_missing_report_exits_nonzero(tmp_path, capsys):
-    (tmp_path / "6_finish.rpt").write_text(FINISH)
-    assert flow_reports.main(tmp_path) == 1
-    (tmp_path / "5_route_drc.rpt").write_text(DRC)
+def test_figures_printed_in_order(tmp_path, capsys):
+    write_run(tmp_path)
     assert flow_reports.main(tmp_path) == 0
     assert capsys.readouterr().out.splitlines() == [
         "route_violations = 2", "setup_slack_ns = -0.120", "hold_slack_ns = 0.034"]
+
+
+def test_clean_route_has_an_empty_report(tmp_path):
+    write_run(tmp_path, drc="", route={"detailedroute__route__drc_errors": 0})
+    assert flow_reports.figures(tmp_path) == (0, -0.12, 0.034)
+
+
+@pytest.mark.parametrize("change", [
+    {"drc": None},
+    {"drc": ""},
+    {"finish": {"finish__timing__setup__ws": 0.5}},
+    {"finish": {"finish__timing__setup__ws": "N/A", "finish__timing__hold__ws": 0.1}},
+    {"route": {}},
+])
+def test_missing_or_unreadable_figure_fails(tmp_path, capsys, change):
+    write_run(tmp_path, **change)
+    assert flow_reports.main(tmp_path) == 1
+    assert capsys.readouterr().out == ""
