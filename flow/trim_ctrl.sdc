@@ -22,13 +22,13 @@ foreach stage {0 1 2 3} name {clk_div2 clk_div4 clk_div8 count_clk} {
 # builder would buffer every bank output as a clock net.
 create_clock -name code_load -period 100 [get_pins {u_core.load_flag*/CLK}]
 
-set_clock_uncertainty -setup 0.1 [all_clocks]
-set_clock_uncertainty -hold 0.05 [all_clocks]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
   set_propagated_clock [all_clocks]
 }
 
-# DERATES
+# UNCERTAINTY AND DERATES
+set_clock_uncertainty -setup 0.1 [all_clocks]
+set_clock_uncertainty -hold 0.05 [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -50,6 +50,7 @@ foreach {launch capture} [list \
 set inputs [get_ports {rst_n start target[*] code_load band_set[*] coarse_set[*] fine_set[*]}]
 set outputs [all_outputs]
 
+# Tester or fuse drivers, and the banks' switch gates with their wiring
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 $outputs
 
