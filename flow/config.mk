@@ -19,10 +19,10 @@ export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 62
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
-export PLACE_DENSITY = 0.65
+export PLACE_DENSITY = 0.72
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 0.05
