@@ -46,7 +46,8 @@ Found by hand calculation against the plan, with no simulation.
      - medium
      - An end code is a normal coarse result. fail only when the fine search ends on an end code
        and the count is still off by more than half a step plus one count.
-     - ``rtl_bench`` (not built yet).
+     - ``rtl_bench``: errors of -1000 to +1000 ppm on each table, coarse end codes with no fail
+       and fine end codes with fail on a table of 128 ppm coarse steps.
    * - 5
      - A kick on the tank nodes puts only about 3% into the resonator mode, so a fit from t = 0
        reads a true 91 ns as 540 ns.
@@ -105,7 +106,7 @@ simulating the first core, bias and dividers with stand-in banks.
        fused codes are never restored.
      - high
      - While code_load is high the bank codes are decoded straight from the fuse inputs.
-     - ``rtl_bench`` case with ref_clk stopped (not built yet).
+     - ``rtl_bench``: reset and load with ref_clk stopped for every value of each set input.
    * - 12
      - The corners move the untrimmed carrier by up to 1800 ppm, which 16 coarse steps of at most
        150 ppm cannot cover.
@@ -177,7 +178,8 @@ simulating the first core, bias and dividers with stand-in banks.
      - A start while code_load is high runs a search on loaded codes.
      - medium
      - The load has priority, start is ignored and a load during a trim ends it with fail.
-     - ``rtl_bench`` (not built yet).
+     - ``rtl_bench``: start while code_load is high, code_load rising during a trim, code_load
+       falling with ref_clk running.
    * - 25
      - Off-state bias paths that stay on load vbank, and the fine steps ran from 0.7 to 14 ppm.
      - high
@@ -319,4 +321,5 @@ whole specification is built.
      - medium
      - A watchdog of 16 ref_clk cycles after the gate closes, and a code_load flag set with no
        clock.
-     - ``rtl_bench`` (not built yet).
+     - ``rtl_bench``: count clock stopped from the start, in a measurement and at a code change,
+       and a 40 ns code_load pulse during a trim.

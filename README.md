@@ -3,7 +3,7 @@
 trimclock is a hard clock macro for SKY130 (sky130A). A cross-coupled NMOS pair sustains an
 external bulk acoustic wave (BAW) resonator at 2 GHz, two thermometer-coded capacitor banks
 trim the carrier, and a current-mode divide-by-2, a static divide-by-2 and a buffer deliver a
-500 MHz CMOS clock to the chip's clock generator. A trim controller in SystemVerilog is to set
+500 MHz CMOS clock to the chip's clock generator. A trim controller in SystemVerilog sets
 the banks at production test against the tester's reference clock.
 
 ```
@@ -47,6 +47,109 @@ tuned at typical so that band 2, coarse 8 and fine 64 give 2.000 GHz.
 | band[3:0] | input | Thermometer code, default 2 (band[1:0] set), a 1 adds about 1100 ppm of capacitance |
 | coarse[15:0] | input | Thermometer code, a 1 adds capacitance and lowers the frequency |
 | fine[127:0] | input | Thermometer code, a 1 adds capacitance |
+
+## Trim controller
+
+`trim_ctrl` (`rtl/`, SystemVerilog) sets the banks at production test against the tester's
+10 MHz reference clock, and restores the fused codes in the product, where that clock is absent.
+It counts clk_out through a 4-bit ripple prescaler (31.25 MHz at 2 GHz) for 320,000 ref_clk
+cycles (32 ms), which gives 1,000,000 counts at target, so one count is 1 ppm.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | input | 10 MHz reference |
+| rst_n | input | Asynchronous reset, active low, to band 2, coarse 8, fine 64 |
+| start | input | A rising edge starts a trim |
+| clk_in | input | The macro's clk_out |
+| target[19:0] | input | Count expected in 32 ms, 1,000,000 for a 10 MHz reference |
+| code_load | input | While high, the bank outputs follow the set inputs with no clock |
+| band_set[2:0], coarse_set[4:0], fine_set[7:0] | input | Binary codes from the fuses |
+| band[3:0], coarse[15:0], fine[127:0] | output | Thermometer codes to the banks |
+| busy, done, fail | output | Status |
+
+| Block | File | Function |
+|---|---|---|
+| trim_ctrl | `rtl/trim_ctrl.sv` | Top: prescaler and trim_core |
+| prescaler | `rtl/prescaler.sv` | Four toggle stages, each clocked from an inverter after the one before |
+| trim_core | `rtl/trim_core.sv` | Reset and input synchronisers, load flag, output select |
+| freq_counter | `rtl/freq_counter.sv` | 20-bit saturating counter in the prescaled domain behind a two-flop gate |
+| trim_sequencer | `rtl/trim_sequencer.sv` | Band, coarse and fine searches, watchdog, load priority |
+| code_clamp, thermometer, sync2, reset_sync | `rtl/` | Clamp of a set value to its end code, decoders, synchronisers |
+
+### Trim sequence
+
+A rising start, with code_load low, raises busy and clears done and fail. Every measurement
+waits 32 ref_clk cycles for the carrier to settle after the code change, opens the gate for
+320,000 cycles, and reads the count once the prescaled domain reports through a two-flop
+synchronised flag that it saw the gate close.
+
+1. Coarse 8 and fine 64 are held, and band 0 to 4 are measured in turn. The band whose count is
+   nearest the target is kept (a tie keeps the lower band).
+2. A successive approximation over coarse 0 to 16 takes four decisions, then measures both
+   neighbours of the last one and keeps the nearer. An end code is a normal result.
+3. The same search runs over fine 0 to 128 with seven decisions and two neighbours.
+4. busy falls and done rises. fail rises as well when the fine result is 0 or 128 and the count is
+   more than half the measured fine step plus one count from the target.
+
+That is 20 measurements, and a trim takes 640.07 ms of ref_clk time (simulated in the bench).
+If the count's flag has not arrived 16 ref_clk cycles after the gate closes, as when the
+oscillator never starts, the trim ends with done and fail. The flag is accepted only if it was
+seen low during the window, so a count domain with no clock never returns a stale count.
+
+### Fuse restore
+
+While code_load is high, band, coarse and fine are decoded straight from the set inputs with no
+clock, so the fuses restore the codes at power-up with ref_clk stopped. A set value above its end
+code (band 4, coarse 16, fine 128) is clamped, and with ref_clk running it also sets fail. A
+rising code_load also sets a flag with no clock, which keeps the decoded path selected until the
+reference domain has written the loaded codes into its registers. A code_load pulse shorter than
+a ref_clk period therefore still loads, and the outputs never step when code_load falls. The load
+has priority: start is ignored while code_load is high, and a code_load during a trim ends it
+with done and fail.
+
+### Benches and flow
+
+| Bench | What runs | Row |
+|---|---|---|
+| rtl_bench | `benches/rtl/run_bench.sh`: a Verilator bench of trim_core with the count clock driven from a frequency table, 152 counted cases, and an Icarus run of the prescaler at 500 MHz | rtl_bench (failures) |
+| rtl_reset | `benches/rtl/run_reset.sh`: Icarus, every output bit of trim_ctrl checked for X or Z during and after reset | rtl_reset (unknown outputs) |
+| flow | `flow/run.sh`: the stock OpenROAD flow on sky130hd | flow_violations, flow_setup, flow_hold |
+
+rtl_bench drives trim_core's count clock at the prescaler's output rate, a carrier over 64, with
+each edge at a rounded absolute time in femtoseconds, so the mean frequency is exact. The carrier
+at each code comes from a frequency table, and a resonator error scales the whole table. The three
+corner tables (`tests/cases/trim_table_*.txt`) are generated by `tests/cases/gen_trim_tables.py`
+from the pulling of the BVD tank, with the band, coarse and fine units graded to give the band,
+coarse and fine steps of run J and anchored at each corner's untrimmed running carrier. A fourth,
+synthetic table (128 ppm coarse steps, equal bands) forces the end codes. The bench binary takes
+its table and its list of errors as arguments, so the model's trim bench can drive it with the
+model's own table at each corner.
+
+Its cases are resonator errors from -1000 to +1000 ppm in 100 ppm steps on every table, each
+ending within half the fine step plus one count with done and no fail, counts one off at a
+decision boundary, reset in each search, start during code_load, code_load rising during a trim
+and falling with ref_clk running, reset and load with ref_clk stopped for every value of each set
+input, a 40 ns code_load pulse, the count clock stopped from the start, in a measurement and at a
+code change, coarse end codes with no fail and fine end codes with fail, and errors beyond the
+reach, which must end with fail. The last are 4000 ppm at typical, but at slow_cold a resonator
+4000 ppm high and at fast_hot one 4000 ppm low still trim cleanly, so the bench takes the first
+multiple of 1000 ppm from 4000 that lies beyond each table's reach. Every output is checked as a
+run of ones from bit 0 at every evaluation. The residual rule and the decoder have their own
+self-test inside the bench, and one trim is judged against a deliberately wrong expectation that
+must be seen to fail.
+
+The flow (`flow/config.mk`, `flow/trim_ctrl.sdc`) runs ORFS on sky130hd with CORNERS = slow fast
+(ss_100C_1v60 and ff_n40C_1v95 Liberty), a 5% derate, 0.1 ns of setup and 0.05 ns of hold
+uncertainty, at 62% core utilisation (a 178 um square die, 3,579 cells with taps). Its clocks
+are ref_clk at 100 ns and clk_in at 2 ns. The prescaler's divided clocks are generated clocks on
+a sky130_fd_sc_hd__clkinv_1 after each register, which the RTL places only when SKY130_CELLS is
+defined, since Yosys would otherwise fold the inverter into a negative-edge flip-flop. code_load
+clocks the load flag, and its clock is declared on the flag's own clock pin so that the tree
+builder does not take the bank outputs for clock nets. The crossings between ref_clk, the
+prescaled clocks and code_load are bounded at 20 ns with no hold check, since each goes through a
+synchroniser, the flag's clear or the count read after the synchronised done flag. The timing
+is repaired after the tree with the SDC read again. The prescaler's first stage, clock-to-Q, its
+feedback inverter and setup in 2 ns at the slow corner with the derate, keeps 0.46 ns of slack.
 
 ## Results
 
@@ -159,7 +262,8 @@ in the macro at coarse 0, 8 and 16 (own row fine_sum).
 The budget below gives each bench's cost per run, measured with `signoff sim` at one thread
 while two to six other runs shared the machine's 8 cores. Runs T, B, F and S are signoff sim
 on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corner), ec8d231
-(fine benches) and 30f687b and 838f444 (startup, every corner). Run Q is signoff sim at typical
+(fine benches) and 30f687b and 838f444 (startup, every corner). Run L is signoff sim of rtl_bench, rtl_reset
+and flow on b0d1ea4 and the commits just before it, with at most two other runs beside it. Run Q is signoff sim at typical
 of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench is the same.
 
 | Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |
@@ -173,6 +277,9 @@ of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench 
 | system | whole macro, 100 carrier cycles at 2 ps | 25,000 points | 3 corners | 6.1 at typical | Q |
 | bias_start | one copy for each ramp, 1 us and 1 ms | about 900 + 1080 points | 6 (3 corners, 3 fault reruns) | 0.4 | B |
 | startup | whole macro, 400 ns at 15 ps | 30,000 to 47,600 points | 3 corners | 8.9 to 22 | S |
+| rtl_bench | Verilator, 152 cases on 4 tables, two processes | each trim 20 windows of 320,000 ref_clk cycles | 2 (once, one fault rerun) | 6.3 | L |
+| rtl_reset | Icarus, reset of trim_ctrl | a few hundred cycles | 1 | under 0.1 | L |
+| flow | stock OpenROAD flow on two cores | synthesis to routed layout | 1 | 25.5 (15.4 minutes of wall time alone) | L |
 
 That is about 130 to 150 CPU-minutes of simulation, against 547 in run G. Run J, with every
 run sharing the machine, took 179 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
@@ -207,8 +314,10 @@ Other targets:
 | `make startup` | The startup bench at half its CI step (7.5 ps) at every corner, `benches/long.toml` |
 | `make harness` | Rewrites `benches/harness.spice` and the fine unit copies (`benches/unit_copy.spice`, `benches/unit_copies.spice`) from `tools/gen_harness.py` |
 
-`.ci/run` needs the PDK under `$PDK_ROOT`, ngspice and `signoff` on the path, and makes its own
-Python environment (numpy, pytest) outside the tree. It passes with an empty HOME.
+`.ci/run` needs the PDK under `$PDK_ROOT`, ngspice, `signoff`, Verilator, Icarus Verilog, g++,
+Yosys, OpenROAD and KLayout on the path and OpenROAD-flow-scripts under `$FLOW_HOME`, and stops
+if one is missing. It makes its own Python environment (numpy, pytest) outside the tree, and
+passes with an empty HOME.
 `tools/plot_tank.py` also needs matplotlib, which CI does not install.
 
 ## Sign-off
@@ -227,6 +336,8 @@ which must fail gm_ratio on tank_ac, and `tests/faults/no_startup_injector.patch
 fail bias_startup. The second fails it at typical and slow_cold, where the loop stays off on
 both ramps. At fast_hot leakage starts the loop without the injector in 10.3 us on the 1 us
 ramp, inside the limit, on the old bench as on the present one (doc/bias_startup.md).
+The planted logic fault is `tests/faults/coarse_keeps_last.patch`: the coarse search keeps the
+last code it measured instead of the nearer of the two neighbours, which must fail rtl_bench.
 
 ## Documents
 
