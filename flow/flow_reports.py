@@ -32,7 +32,7 @@ def drc_entries(path):
 
 
 def figures(work):
-    """Route violations and the worst setup and hold slack over every corner of the flow's session."""
+    """Route violations and the worst setup and hold slack over both corners of the flow."""
     work = Path(work)
     logs = work / "logs/sky130hd/trim_ctrl/base"
     reports = work / "reports/sky130hd/trim_ctrl/base"
