@@ -149,55 +149,64 @@ builder does not take the bank outputs for clock nets. The crossings between ref
 prescaled clocks and code_load are bounded at 20 ns with no hold check, since each goes through a
 synchroniser, the flag's clear or the count read after the synchronised done flag. The timing
 is repaired after the tree with the SDC read again. The prescaler's first stage, clock-to-Q, its
-feedback inverter and setup in 2 ns at the slow corner with the derate, keeps 0.46 ns of slack.
+feedback inverter and setup in 2 ns at the slow corner with the derate, keeps 0.46 ns of slack (run K, the flow's report of that path).
 
 ## Results
 
 Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Every figure is from
 schematic netlists with kit devices, junction areas and estimated wire loads (nothing is drawn
-yet). Unless the Run column says otherwise they come from run J, which is `.ci/run` on a fresh
-clone of commit 4d5d436 with an empty HOME. Its verdict was SIGNOFF OPEN: every failure is on the
-pending list, and the faults check caught both planted faults.
+yet), except the controller's rows, which come from its logic benches and the stock flow. They
+come from run K, which is `.ci/run` on a fresh clone of commit 5c613aa with an empty HOME. Its
+verdict was SIGNOFF OPEN: every failure is on the pending list, and the faults check caught all
+three planted faults. Every analog figure equals run J's (`.ci/run` on 4d5d436) to the printed
+digit.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | J | met |
-| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | J | pending |
-| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | J | pending |
-| single_mode | exactly 1 | 1 | 1 | 1 | J | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | J | met |
-| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | J | met |
-| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | J | met |
-| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | J | met |
-| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | J | met |
-| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | J | met |
-| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | J | met |
-| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | J | met |
-| fine_span | at least 180 ppm | 223 | 192 | 250 | J | met |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | J | met |
-| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | J | stretch, missed |
-| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | J | met |
-| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | J | met |
-| supply_current | at most 6 mA | 2.48 mA | | | J | met |
-| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | J | met |
-| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | J | met |
-| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | J | met |
-| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | J | met |
-| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | J | met |
-| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | J | met |
+| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | K | met |
+| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | K | pending |
+| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | K | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | K | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | K | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | K | met |
+| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | K | met |
+| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | K | met |
+| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | K | met |
+| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | K | met |
+| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | K | met |
+| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | K | met |
+| fine_span | at least 180 ppm | 223 | 192 | 250 | K | met |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | K | met |
+| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | K | stretch, missed |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | K | met |
+| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | K | met |
+| supply_current | at most 6 mA | 2.48 mA | | | K | met |
+| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | K | met |
+| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | K | met |
+| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | K | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | K | met |
+| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | K | met |
+| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | K | met |
 | trim_residual, phase_noise, model_agreement | | not built | | | | pending |
-| rtl_bench, rtl_reset, flow_violations, flow_setup, flow_hold | | not built | | | | pending |
+| rtl_bench | 0 failures | 0 of 152 cases and the prescaler | | | K | met |
+| rtl_reset | 0 unknown outputs | 0 | | | K | met |
+| flow_violations | 0 | 0 | | | K | met |
+| flow_setup | at least 0 ns | 0.461 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | K | met |
+| flow_hold | at least 0 ns | 0.115 ns, worst of both | | | K | met |
 
-Run J took 28.1 minutes of wall time (1687 s) and 179 CPU-minutes on 8 cores (10,680 s of user
-and 49 s of system time, read by `/usr/bin/time` around `.ci/run`): 24 minutes in the spec
-check and 3.8 minutes in the faults check. That is inside CI's 50 minutes and 350 CPU-minutes,
-and under the 220 CPU-minutes that would let it land within 120 minutes on two cores. Run H had
-spent 83 minutes in its spec check alone.
+Run K took 27.8 minutes of wall time (1669 s) and 143 CPU-minutes on 8 cores (8,510 s of user
+and 60 s of system time, read by `/usr/bin/time` around `.ci/run`): 23 minutes in the spec check
+and 4.3 minutes in the faults check. The flow ran beside the benches in 15 minutes of wall time
+and 23 CPU-minutes (the flow's own logs), and rtl_bench in 230 s. That is inside CI's 50 minutes
+and 350 CPU-minutes, and under the 220 CPU-minutes that would let it land within 120 minutes on
+two cores. Run J, before the controller, took 28.1 minutes and 179 CPU-minutes with other work
+on the machine.
 
 The faults check reran gm_ratio with `dac_legs_swapped` at every corner, where 35 of the 51
 ratios fell below 2 (worst 1.49 at slow_cold), and bias_startup with `no_startup_injector`,
 which read 40 us at typical (the loop never started). At fast_hot leakage starts the loop
-without the injector (doc/bias_startup.md).
+without the injector (doc/bias_startup.md). rtl_bench with `coarse_keeps_last` counted 22
+failures.
 
 The band rows, the heaviest and lightest tanks, the swing margin, the amplitude drift and
 fine_sum are the project's own rows in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio
@@ -246,7 +255,7 @@ exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest 
 slow_cold, and down to 35 mV at each crossing.
 
 The pending list (`signoff/pending`) gives the reason for each open row, and also lists the
-parts that are not built yet: the Python model, the trim controller, the fine bank's layout
+parts that are not built yet: the Python model, the fine bank's layout
 with its own configuration, and the remaining planted faults.
 
 ## Run times
@@ -281,8 +290,8 @@ of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench 
 | rtl_reset | Icarus, reset of trim_ctrl | a few hundred cycles | 1 | under 0.1 | L |
 | flow | stock OpenROAD flow on two cores | synthesis to routed layout | 1 | 25.5 (15.4 minutes of wall time alone) | L |
 
-That is about 130 to 150 CPU-minutes of simulation, against 547 in run G. Run J, with every
-run sharing the machine, took 179 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
+That is about 170 to 190 CPU-minutes with the controller's benches and flow, against 547 in
+run G. Run K, with every run sharing the machine, took 143 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
 (ec8d231 against 819bf53, three runs each in turn): medians of 56 s and 367 s of CPU, a ratio
 of 0.165.
 
