@@ -467,6 +467,10 @@ void take_status(Bench& bench, Outcome& outcome) {
   outcome.fail = bench.fail();
 }
 
+void expect_held(Bench& bench, Outcome& outcome) {
+  if (bench.release_hold()) outcome.problems.push_back("outputs left the loaded codes: " + bench.first_hold_break());
+}
+
 std::string signed_name(const char* stem, double ppm) {
   char text[64];
   std::snprintf(text, sizeof text, "%s%+g", stem, ppm);
@@ -656,7 +660,7 @@ void start_during_load_case(Bench& bench) {
   bench.cycles(20);
 
   outcome.expect(!bench.busy_seen(), "busy asserted");
-  if (bench.release_hold()) outcome.problems.push_back("outputs left the loaded codes: " + bench.first_hold_break());
+  expect_held(bench, outcome);
   take_status(bench, outcome);
   report(outcome);
 }
@@ -676,7 +680,7 @@ void load_during_trim_case(Bench& bench) {
   bench.poke([](Vtrim_core& pins) { pins.code_load = 0; });
   bench.cycles(kMeasureCycles);
   outcome.expect(!bench.busy() && bench.done() && bench.fail(), "status changed after the load");
-  if (bench.release_hold()) outcome.problems.push_back("outputs left the loaded codes: " + bench.first_hold_break());
+  expect_held(bench, outcome);
   take_status(bench, outcome);
   report(outcome);
 }
@@ -769,8 +773,18 @@ void load_fall_case(Bench& bench) {
   report(outcome);
 }
 
-void count_stopped_cases(Bench& bench) {
+// With the count clock stopped since `since`, the watchdog must end the trim with fail within one
+// settle, one window and the watchdog, plus a margin for the synchronisers.
+void expect_watchdog_fail(Bench& bench, Outcome& outcome, uint64_t since) {
   const uint64_t deadline = kSettleCycles + kWindowCycles + kWatchdogCycles + 40;
+  bench.run_until(since + deadline * kRefPeriod, [&] { return !bench.busy(); });
+  outcome.expect(!bench.busy() && bench.done() && bench.fail(), "no fail within the watchdog");
+  take_status(bench, outcome);
+  bench.start_count();
+  report(outcome);
+}
+
+void count_stopped_cases(Bench& bench) {
 
   {
     Outcome outcome;
@@ -783,11 +797,7 @@ void count_stopped_cases(Bench& bench) {
     outcome.expect(bench.busy(), "busy not asserted after start");
     bench.cycles(kWindowCycles - 4);
     outcome.expect(bench.busy(), "trim ended before a window had passed");
-    bench.run_until(started + deadline * kRefPeriod, [&] { return !bench.busy(); });
-    outcome.expect(!bench.busy() && bench.done() && bench.fail(), "no fail within the watchdog");
-    take_status(bench, outcome);
-    bench.start_count();
-    report(outcome);
+    expect_watchdog_fail(bench, outcome, started);
   }
 
   {
@@ -796,12 +806,7 @@ void count_stopped_cases(Bench& bench) {
     run_into_measurement(bench, +300, 7);
     outcome.expect(bench.busy(), "trim not running at the stop");
     bench.stop_count();
-    const uint64_t stopped = bench.now();
-    bench.run_until(stopped + deadline * kRefPeriod, [&] { return !bench.busy(); });
-    outcome.expect(!bench.busy() && bench.done() && bench.fail(), "no fail within the watchdog");
-    take_status(bench, outcome);
-    bench.start_count();
-    report(outcome);
+    expect_watchdog_fail(bench, outcome, bench.now());
   }
 
   {
@@ -815,12 +820,7 @@ void count_stopped_cases(Bench& bench) {
                                          [&] { return bench.codes().band == 1; });
     outcome.expect(reached, "band 1 never measured");
     bench.stop_count();
-    const uint64_t stopped = bench.now();
-    bench.run_until(stopped + deadline * kRefPeriod, [&] { return !bench.busy(); });
-    outcome.expect(!bench.busy() && bench.done() && bench.fail(), "no fail within the watchdog");
-    take_status(bench, outcome);
-    bench.start_count();
-    report(outcome);
+    expect_watchdog_fail(bench, outcome, bench.now());
   }
 }
 
@@ -842,7 +842,7 @@ void short_load_pulse_case(Bench& bench) {
   bench.cycles(10);
   outcome.expect(!bench.busy() && bench.done() && bench.fail(), "trim not ended with fail 10 cycles after the pulse");
   bench.cycles(kMeasureCycles);
-  if (bench.release_hold()) outcome.problems.push_back("outputs left the loaded codes: " + bench.first_hold_break());
+  expect_held(bench, outcome);
   take_status(bench, outcome);
   report(outcome);
 }
