@@ -1,15 +1,41 @@
 CONFIG := signoff/trimclock.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff sim steady startup crossings harness clean
+.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup crossings harness clean
 
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration in signoff/, each run whatever the one before gave
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# The fine bank drawn in Magic, extracted with the kit's capacitor cells as devices, and
+# flattened for simulation (dummy units left out) into build/layout
+layout:
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/fine_bank.tcl > draw.log 2>&1
+	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	@for f in fine_bank.mag fine_unit.mag fine_bank.gds fine_bank.spice fine_unit.spice; do \
+		test -s $(LAYOUT)/$$f || { echo "layout: $(LAYOUT)/$$f was not written"; exit 1; }; done
+	$(PYTHON) tools/flatten_netlist.py $(LAYOUT)/fine_bank.spice fine_bank $(LAYOUT)/fine_bank.flat.spice --drop-tied
+	$(PYTHON) tools/flatten_netlist.py $(LAYOUT)/fine_unit.spice fine_unit $(LAYOUT)/fine_unit.flat.spice
+
+# The PNGs of the array and of its unit in doc/, from the GDS of the last `make layout`
+layout-png:
+	klayout -zz -rd gds=$(LAYOUT)/fine_bank.gds -rd cell=fine_bank -rd out=doc/fine_bank_layout.png \
+		-rd width=640 -r tools/render_layout.py
+	klayout -zz -rd gds=$(LAYOUT)/fine_bank.gds -rd cell=fine_unit -rd out=doc/fine_unit_layout.png \
+		-rd width=420 -r tools/render_layout.py
+
+# The fine benches with the drawn bank from its extraction, every corner and the mismatch samples
+drawn-fine: layout
+	signoff sim benches/drawn.toml fine_ac fine_mid
 
 # Whole macro at typical, 100 carrier cycles from the recorded steady state
 sim:

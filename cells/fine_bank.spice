@@ -1,39 +1,3 @@
-.subckt fine_unit vdd vss res_p res_n vbank code
-
-* TOP CAPACITORS
-* Three 0.58 fF finger caps make C0 (1.7 fF), for a step of about 0.19 fF differential.
-* The m3 plate goes to vss because its coupling moves by 0.45 to 1.6 times with the
-* cap corner, so it must stay out of C0. Only its 0.18 fF to c1 loads the tank.
-xtop_p0 inner_p res_p vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xtop_p1 inner_p res_p vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xtop_p2 inner_p res_p vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xtop_n0 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xtop_n1 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xtop_n2 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-
-* BOTTOM CAPACITORS
-* C1 plus the m3 and shield parasitics of all five cells and C6 come to about 5.8 fF.
-* C1 is the same vpp cell as C0 so that the ratio holds over the cap corner. A 2 um MIM
-* read the same 9.2 fF at all three corners here, which would leave the step to go as
-* the square of the vpp corner.
-xbottom_p0 inner_p vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xbottom_p1 inner_p vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xbottom_n0 inner_n vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xbottom_n1 inner_n vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-
-* SWITCHES
-* Ron below 400 ohm at every corner
-xswitch_p inner_p code vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xswitch_n inner_n code vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-
-* OFF HOLDERS
-* Off while the unit is on, so vbank carries no load from on units. A longer holder
-* sits at V_DS near zero with a model capacitance that jumps with its sign, which made
-* three fine steps non-monotonic, so L stays at the minimum.
-xhold_p inner_p code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xhold_n inner_n code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends fine_unit
-
 .subckt fine_bank vdd vss res_p res_n vbank fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40 fine41 fine42 fine43 fine44 fine45 fine46 fine47 fine48 fine49 fine50 fine51 fine52 fine53 fine54 fine55 fine56 fine57 fine58 fine59 fine60 fine61 fine62 fine63 fine64 fine65 fine66 fine67 fine68 fine69 fine70 fine71 fine72 fine73 fine74 fine75 fine76 fine77 fine78 fine79 fine80 fine81 fine82 fine83 fine84 fine85 fine86 fine87 fine88 fine89 fine90 fine91 fine92 fine93 fine94 fine95 fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110 fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127
 
 xunit0 vdd vss res_p res_n vbank fine0 fine_unit

@@ -323,3 +323,44 @@ whole specification is built.
        clock.
      - ``rtl_bench``: count clock stopped from the start, in a measurement and at a code change,
        and a 40 ns code_load pulse during a trim.
+
+Drawn fine bank
+---------------
+
+Found on the first layout of the fine bank, by its extraction and its checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - The drawn bank puts about 3.2 fF of tank bus and stubs between each tank node and vss for
+       every unit, 0.37 to 0.41 pF a node in all, where the top's estimate is 20 fF for both
+       banks. Every unit then pulls about a third less: the span at coarse 8 is 155 to 177 ppm.
+     - high
+     - Three routings recorded; the next is a unit with less metal per step, sized for the drawn
+       tank together with the coarse and band banks. Until then the macro's fine rows stay on the
+       schematic.
+     - ``fine_span_drawn`` (pending), doc/attempts/fine_span_drawn.md, ``make drawn-fine``.
+   * - 41
+     - Magic re-extracts the kit capacitor cells' own fingers where other cells come within its
+       halo and adds them to the kit's model of the same cell: the first extraction read a span
+       19% above the schematic, and the unit copies 7% below the whole bank.
+     - high
+     - An extraction view of the kit cell (primitive, kit name and ports, only the shapes that
+       the wiring touches) loaded during Magic's extraction only.
+     - ``fine_span_drawn`` and the unit copies of ``make drawn-fine`` within 1.4% of each other,
+       doc/failures/fine_bank_layout.md.
+   * - 42
+     - signoff extracts and checks the layout as flat GDS, where the kit capacitor cells are
+       plain metal: its LVS finds none of the 512, and Magic's full rules flag each cell's own
+       via1 pieces.
+     - medium
+     - Tool items on the pending list, with netgen on the simulated netlist and Magic's markers
+       outside the kit cells' finger squares standing in.
+     - ``lvs_own``, ``drc_own`` (signoff/fine_bank.toml), the fault ``m3_island_small``.

@@ -112,6 +112,11 @@ def fine_mid(folder):
     emit("fine_span_ppm", (frequencies[0] - frequencies[128]) / frequencies[0] * 1e6)
 
 
+def fine_span_mid(folder):
+    low, high = (carrier_of(folder / f"fine_span_{code}") for code in (0, 128))
+    emit("fine_span_ppm", (low - high) / low * 1e6)
+
+
 def pushing(folder):
     frequencies = [carrier_of(folder / f"push_{mv}") for mv in SUPPLIES_MV]
     for mv, f in zip(SUPPLIES_MV, frequencies):
@@ -245,6 +250,7 @@ def divider(folder, settle=18e-9, periods=10):
 
 BENCHES = {
     "tank_ac": tank_ac, "tank_extra": tank_extra, "fine_ac": fine_ac, "fine_mid": fine_mid,
+    "fine_span_mid": fine_span_mid,
     "pushing": pushing, "startup": startup, "system": system, "bias_start": bias_start,
     "steady": steady, "divider": divider,
 }

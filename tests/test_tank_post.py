@@ -3,6 +3,7 @@ import pytest
 
 from bvd import chip, parallel_frequency, resonator, write_ac
 from meas import post
+from meas.spicedata import DataError
 from printed import figures
 
 LOG = np.logspace(3, 10, 7 * 200 + 1)
@@ -151,3 +152,35 @@ def test_missing_band_file_fails(tmp_path):
     extra_folder(tmp_path)
     (tmp_path / "tank_heavy7_log").unlink()
     assert post.main(["post", "tank_extra", str(tmp_path)]) == 1
+
+
+def test_fine_span_from_the_bank_switched_off_and_on(tmp_path, capsys):
+    light, heavy = BASE, BASE + 40e-15
+    f_light, f_heavy = exact_root(light), exact_root(heavy)
+    grid = window(f_light)
+    write_tank(tmp_path / "fine_span_0", grid, light)
+    write_tank(tmp_path / "fine_span_128", grid, heavy)
+    post.fine_span_mid(tmp_path)
+    got = figures(capsys)["fine_span_ppm"]
+    expected = (f_light - f_heavy) / f_light * 1e6
+    assert expected > 100
+    assert got == [pytest.approx(expected, abs=0.05)]
+
+
+def test_fine_span_with_its_files_swapped_is_negative(tmp_path, capsys):
+    light, heavy = BASE, BASE + 40e-15
+    grid = window(exact_root(light))
+    write_tank(tmp_path / "fine_span_0", grid, heavy)
+    write_tank(tmp_path / "fine_span_128", grid, light)
+    post.fine_span_mid(tmp_path)
+    assert figures(capsys)["fine_span_ppm"][0] < -100
+
+
+def test_fine_span_missing_or_garbled_file_fails(tmp_path):
+    grid = window(exact_root(BASE))
+    write_tank(tmp_path / "fine_span_0", grid, BASE)
+    with pytest.raises(DataError, match="not found"):
+        post.fine_span_mid(tmp_path)
+    (tmp_path / "fine_span_128").write_text("frequency garbled\n1 2\n")
+    with pytest.raises((DataError, ValueError)):
+        post.fine_span_mid(tmp_path)

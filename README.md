@@ -23,7 +23,7 @@ the banks at production test against the tester's reference clock.
 | osc_core | nfet_01v8_lvt pair, 11 x 11.2 um MIM from each gate to the opposite drain, res_high_po 1.41 x 4.4 um from each gate to its own drain, a cascoded PMOS source per branch | 1.5 mA |
 | bias | Cascoded beta multiplier with start-up, core current of 250 uA x (isel + 1), CML tail reference, vcmin and vbank | about 0.1 mA |
 | coarse_bank | 16 differential MIM units of 3.71 to 4.06 um a side with an NMOS switch between their lower plates, 4 band units of 10.07 to 11.93 um a side built the same way with 60 um switches, and the fixed tank MIM | none |
-| fine_bank | 128 split-capacitor units, three vpp fingers as C0 and two as C1 on each side, a 2.2 um switch across C1 and a PMOS off-state holder | none |
+| fine_bank | 128 split-capacitor units (`cells/fine_unit.spice`), three vpp fingers as C0 and two as C1 on each side, a 2.2 um switch across C1 and a PMOS off-state holder; drawn in Magic (see Fine bank layout) | none |
 | cml_div2 | AC-coupled input, CML preamplifier, two CML latches, CML-to-CMOS converter | 0.74 mA |
 | static_div2 | Static divide-by-2 flip-flop at 1 GHz | 0.04 mA |
 | clk_buffer | Tapered inverters into 50 fF of wire and a sky130_fd_sc_hd__clkbuf_8 input | 0.08 mA |
@@ -151,6 +151,80 @@ synchroniser, the flag's clear or the count read after the synchronised done fla
 is repaired after the tree with the SDC read again. The prescaler's first stage, clock-to-Q, its
 feedback inverter and setup in 2 ns at the slow corner with the derate, keeps 0.46 ns of slack (run K, the flow's report of that path).
 
+## Fine bank layout
+
+`layout/fine_bank.tcl` draws the fine bank in Magic with the kit's own cells: each capacitor is
+the kit cell sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3 that the schematic names, and
+the switches and holders come from the kit's transistor generator (nf 1, with their tap rings).
+`make layout` writes the cells into `build/layout`, nothing under version control.
+
+- **Unit** (`fine_unit`, 17.16 x 19.4 um): the P half on the left and the N half on the right are
+  mirror images about the unit's axis. Each half stacks its five capacitor cells with the three
+  C0-to-tank cells at positions 0, 2, 4 and the two C0-to-vss cells at 1, 3, so both kinds are
+  centred. The switch and holder of both halves sit on the axis and share their tap rings; one m1
+  code bar joins the four gates. The kit cells' m3 plates (on vss) abut into one sheet, carried
+  over the device strip too, so the code tracks above it see no tank or inner node.
+- **Array** (`fine_bank`, 309 x 204 um with straps, 63,150 um2): 8 rows by 16 columns of units inside a ring
+  of 52 dummy units, whose every node is tied to vss (holders' wells to vdd). Columns are mirrored
+  in pairs, so that each tank bus lies in a 1.6 um lane between two columns, outside the plates,
+  and serves both: nine lanes a node, the two outer lanes of the dummy columns joined to res_n.
+  Each column has eight m4 code tracks over the strip; a unit's stack in a slot of the sheet
+  reaches the track of its row. Straps on m3 carry res_n and res_p above the array and vbank and
+  vdd below it; the code ports are the tracks' ends on the bottom edge, in the port order of
+  `cells/fine_bank.spice`.
+- **Thermometer order**: code k fills column group k / 8, and the groups take the columns from the
+  centre outwards, alternating sides (7, 8, 6, 9, ...), so that a gradient across the array
+  cancels in each pair of groups; inside a group the rows go in bit-reversed order, reversed in
+  every other group.
+
+`layout/extract.tcl` extracts the unit and the bank with Magic, capacitance only. During the
+extraction, and only there, `layout/cap_abstract.tcl` stands in for the kit capacitor cell: a
+primitive with the kit cell's name and ports and the shapes that the wiring touches, because
+Magic otherwise re-extracts the cell's own fingers where other cells come near and adds them to
+the kit's model of the same cell (doc/failures/fine_bank_layout.md). `tools/flatten_netlist.py`
+flattens the result for simulation and leaves out the dummy units' devices, all of whose
+terminals are tied (728 devices); their metal still loads the nets beside them through the
+extracted capacitors. The bank's netlist holds the 1,792 devices of the schematic and 10,871
+capacitors.
+
+signoff/fine_bank.toml judges what is drawn. The kit's KLayout deck finds nothing. Two of
+signoff's drawn checks cannot serve the bank, since signoff extracts and checks the layout as
+flat GDS, where the kit capacitor cells are plain metal: its LVS finds none of them, and Magic's
+full rules flag each cell's own via1 pieces (10 markers in the cell alone, about 18,000 in the
+bank's 1,800). Both stay open as `tool:` items on the pending list, and `layout/own_checks.sh`
+stands in: netgen matches the simulated netlist (and the unit's) against the schematic (lvs_own,
+0 mismatches; device sizes are not compared by it), and every Magic marker outside the kit cells'
+finger squares or of another rule is counted (drc_own, 0).
+
+The macro's fine rows in `signoff/trimclock.toml` still run on the schematic, with its wire-load
+estimates, because the drawn bank misses its span:
+
+| Row (fine benches) | Limit | Schematic, run K | Extraction, run D | Change |
+|---|---|---|---|---|
+| fine_step, typical | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.10 to 1.40 | about -37% |
+| fine_step, slow_cold | 1.4 to 2.8 ppm | 1.48 to 2.00 | 1.01 to 1.31 | about -33% |
+| fine_step, fast_hot | 1.4 to 2.8 ppm | 1.92 to 2.48 | 1.16 to 1.44 | about -41% |
+| fine_span, least over coarse codes | at least 180 ppm | 223 / 192 / 250 | 142 / 130 / 150 | -36% / -32% / -40% |
+| fine_step_mismatch (8 samples) | 1.4 to 2.8 ppm | 1.90 to 2.05 | 1.19 to 1.28 | about -37% |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.021 to 0.042 | 6.2 to 11.3 | unit copies 4 to 7% below the whole bank |
+| fine_span_drawn (fine_bank.toml, whole bank at coarse 8) | at least 180 ppm | | 167.7 / 154.6 / 176.6 | |
+
+Spans are given as typical / slow_cold / fast_hot. Run D is `make drawn-fine`
+(`signoff sim benches/drawn.toml fine_ac fine_mid`, every corner and the eight samples) on the
+layout of the commit that adds the layout, with the rest of the macro schematic and the top's
+wire-load estimates still in. fine_span_drawn is signoff sim of fine_span_mid on the same layout.
+None of the macro's rows in `signoff/trimclock.toml` is simulated on the extraction: only
+fine_span_drawn, lvs_own and drc_own in `signoff/fine_bank.toml` are.
+
+The extraction adds about 3.2 fF between each tank node and vss for every unit (408 fF on res_p
+and 373 fF on res_n in all, with 36 fF to the code lines on each), against the 20 fF estimated in
+the top for both banks. A unit's switched capacitance falls by only 5% (0.32 against 0.40 fF at
+2 GHz), but the tank grows by about 0.2 pF differentially and every unit pulls about a third less.
+Three routings are recorded in `doc/attempts/fine_span_drawn.md`, and the row is pending. The
+unit copies that the fine benches add to the macro are the unit extracted alone; they read 4 to
+7% less span than the whole bank switched in the macro (fine_sum), a difference not yet located.
+The layout leaves res_p 35 fF (8% of the bank's wiring on it) above res_n, also not yet located.
+
 ## Results
 
 Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Every figure is from
@@ -255,8 +329,8 @@ exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest 
 slow_cold, and down to 35 mV at each crossing.
 
 The pending list (`signoff/pending`) gives the reason for each open row, and also lists the
-parts that are not built yet: the Python model, the fine bank's layout
-with its own configuration, and the remaining planted faults.
+parts that are not built yet: the Python model and its planted fault, and the drawn fine bank in
+the macro's fine rows, which stay on the schematic (see Fine bank layout).
 
 ## Run times
 
@@ -273,7 +347,9 @@ while two to six other runs shared the machine's 8 cores. Runs T, B, F and S are
 on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corner), ec8d231
 (fine benches) and 30f687b and 838f444 (startup, every corner). Run L is signoff sim of rtl_bench, rtl_reset
 and flow on b0d1ea4 and the commits just before it, with at most two other runs beside it. Run Q is signoff sim at typical
-of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench is the same.
+of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench is the same. Run P
+is `signoff run signoff/fine_bank.toml` and `signoff sim` of its benches on the commit that adds
+the layout, timed by signoff's own check times and `time`.
 
 | Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |
 |---|---|---|---|---|---|
@@ -289,6 +365,10 @@ of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench 
 | rtl_bench | Verilator, 152 cases on 4 tables, two processes | each trim 20 windows of 320,000 ref_clk cycles | 2 (once, one fault rerun) | 6.3 | L |
 | rtl_reset | Icarus, reset of trim_ctrl | a few hundred cycles | 1 | under 0.1 | L |
 | flow | stock OpenROAD flow on two cores | synthesis to routed layout | 1 | 25.5 (15.4 minutes of wall time alone) | L |
+| make layout | Magic draws and extracts the fine bank and its unit, flattened | once before signoff | 1 (and once in the layout fault's copy) | 0.15 | P |
+| fine_span_mid | macro at coarse 8 with the extracted bank, fine 0 and 128 | 1 op, 3 AC | 3 corners | 0.6 | P |
+| layout_checks | netgen on the bank and the unit, Magic's full DRC of the bank | one match, one rule check | 1 | 1.5 | P |
+| fine_bank drawn checks | signoff's DRC, LVS and pex of the bank and the unit | | 1 | about 1 | P |
 
 That is about 170 to 190 CPU-minutes with the controller's benches and flow, against 547 in
 run G. Run K, with every run sharing the machine, took 143 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
@@ -312,7 +392,8 @@ The test command, which CI runs through `.ci/run`, is
 make test
 ```
 
-It runs the measurement tests (`pytest`) and then `signoff run signoff/trimclock.toml`.
+It runs the measurement tests (`pytest`), draws and extracts the fine bank (`make layout`), and
+then `signoff run` on each configuration in `signoff/`: `trimclock.toml` and `fine_bank.toml`.
 Other targets:
 
 | Target | What it does |
@@ -321,10 +402,13 @@ Other targets:
 | `make steady` | Renews `benches/steady_state.spice` from a 250 ns run of the whole macro at each corner (about 95 minutes with the three corners and other runs sharing the machine) |
 | `make crossings` | Runs each block's shortest bench once at the crossings of `benches/crossings.toml` (fast and hot at 1.71 V, and the passives against the devices), recorded in `doc/crossings.md` |
 | `make startup` | The startup bench at half its CI step (7.5 ps) at every corner, `benches/long.toml` |
+| `make layout` | Draws the fine bank and its unit in Magic into `build/layout`, extracts both with the kit's capacitor cells as devices, and flattens the netlists (`tools/flatten_netlist.py`) |
+| `make layout-png` | Renders the array and the unit from the last `make layout` into `doc/fine_bank_layout.png` and `doc/fine_unit_layout.png` with KLayout |
+| `make drawn-fine` | fine_ac at every corner and fine_mid with its samples on the drawn bank's extraction (`benches/drawn.toml`), outside CI |
 | `make harness` | Rewrites `benches/harness.spice` and the fine unit copies (`benches/unit_copy.spice`, `benches/unit_copies.spice`) from `tools/gen_harness.py` |
 
-`.ci/run` needs the PDK under `$PDK_ROOT`, ngspice, `signoff`, Verilator, Icarus Verilog, g++,
-Yosys, OpenROAD and KLayout on the path and OpenROAD-flow-scripts under `$FLOW_HOME`, and stops
+`.ci/run` needs the PDK under `$PDK_ROOT`, ngspice, `signoff`, Magic, Netgen, Verilator, Icarus
+Verilog, g++, Yosys, OpenROAD and KLayout on the path and OpenROAD-flow-scripts under `$FLOW_HOME`, and stops
 if one is missing. It makes its own Python environment (numpy, pytest) outside the tree, and
 passes with an empty HOME.
 `tools/plot_tank.py` also needs matplotlib, which CI does not install.
@@ -347,6 +431,16 @@ both ramps. At fast_hot leakage starts the loop without the injector in 10.3 us 
 ramp, inside the limit, on the old bench as on the present one (doc/bias_startup.md).
 The planted logic fault is `tests/faults/coarse_keeps_last.patch`: the coarse search keeps the
 last code it measured instead of the nearer of the two neighbours, which must fail rtl_bench.
+The planted layout fault, in `signoff/fine_bank.toml`, is `tests/faults/m3_island_small.patch`:
+the m3 island of each code stack is drawn at the m2 pad's 0.4 um, under the rules' least area of
+metal 3, which must fail drc_own. A slip in the bank's wiring (a stack on the wrong track was
+tried) makes signoff refuse the project's extraction as not the cell's, an error rather than a
+failed check, so the planted fault is one of the rules.
+
+`signoff/fine_bank.toml` (kind analog) judges the drawn fine bank and its unit: DRC in the kit's
+KLayout deck and in Magic's full rules, LVS, the extraction that the other checks simulate, the
+locked row fine_span_drawn and the project's rows lvs_own and drc_own. Two of signoff's drawn
+checks cannot serve this bank and are tool items on the pending list (see Fine bank layout).
 
 ## Documents
 
@@ -357,4 +451,6 @@ last code it measured instead of the nearer of the two neighbours, which must fa
 - `doc/bias_startup.md` records bias_start with the start-up injector removed.
 - `doc/crossings.md` gives each block's shortest bench at the crossings of the corners.
 - `doc/startup_step.md` compares startup_tau at the 2 ps step and at the longer steps that CI may take.
+- `doc/fine_bank_layout.png` and `doc/fine_unit_layout.png` show the drawn bank and its unit
+  (`make layout-png`).
 - `doc/untrimmed_carrier.md` gives the mid-code carrier at each corner and crossing, which the band units must cover.
