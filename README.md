@@ -211,8 +211,8 @@ estimates, because the drawn bank misses its span:
 
 Spans are given as typical / slow_cold / fast_hot. Run D is `make drawn-fine`
 (`signoff sim benches/drawn.toml fine_ac fine_mid`, every corner and the eight samples) on the
-layout of the commit that adds the layout, with the rest of the macro schematic and the top's
-wire-load estimates still in. fine_span_drawn is signoff sim of fine_span_mid on the same layout.
+layout of commit 63e661c, with the rest of the macro schematic and the top's wire-load estimates
+still in. fine_span_drawn is from run P, `signoff run signoff/fine_bank.toml` on the same commit.
 None of the macro's rows in `signoff/trimclock.toml` is simulated on the extraction: only
 fine_span_drawn, lvs_own and drc_own in `signoff/fine_bank.toml` are.
 
@@ -348,8 +348,8 @@ on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corn
 (fine benches) and 30f687b and 838f444 (startup, every corner). Run L is signoff sim of rtl_bench, rtl_reset
 and flow on b0d1ea4 and the commits just before it, with at most two other runs beside it. Run Q is signoff sim at typical
 of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench is the same. Run P
-is `signoff run signoff/fine_bank.toml` and `signoff sim` of its benches on the commit that adds
-the layout, timed by signoff's own check times and `time`.
+is `signoff run signoff/fine_bank.toml` and `signoff sim` of its benches on 63e661c, timed by
+signoff's own check times and `time`.
 
 | Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |
 |---|---|---|---|---|---|
