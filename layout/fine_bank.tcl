@@ -282,11 +282,17 @@ for {set j 0} {$j < $NX} {incr j} {
 # TANK LANES: lane k lies on the edge between columns k-1 and k. Odd columns are upright (P on
 # the left), so odd lanes carry res_p and even lanes res_n. Lanes 1 to 17 serve real columns:
 # nine res_p lanes, two of them at the array's edges with one column each, and eight res_n
-# lanes. Lanes 0 and 18, on the outer edges of the dummy columns, have metal on one side only;
-# both join res_n, so that the two tank nodes carry about the same capacitance.
+# lanes. Lane 0, on the outer edge of the left dummy column, joins res_n as its ninth, with a
+# vss plate drawn beside it where a column would be, so that it sees what an inner lane sees and
+# both tank nodes carry the same bus. Lane 18 is tied to vss under the last dummy's plate.
+set SHOULDER [expr {$LANE / 2}]
+R metal3 [expr {-$SHOULDER - $CP}] 0 [expr {-$SHOULDER}] $HTOT
 for {set k 0} {$k <= $NX} {incr k} {
     set xl [expr {$k * $UW}]
-    if {$k % 2} {
+    if {$k == $NX} {
+        R metal2 [expr {$xl - 1.3}] 0.85 $xl 1.15
+        via2_at [expr {$xl - 1.2}] 1.0
+    } elseif {$k % 2} {
         R metal2 [expr {$xl - 0.15}] $HTOT [expr {$xl + 0.15}] [lindex $Y_RESP 1]
         via2_at $xl [expr {([lindex $Y_RESP 0] + [lindex $Y_RESP 1]) / 2.0}]
     } else {
@@ -294,8 +300,8 @@ for {set k 0} {$k <= $NX} {incr k} {
         via2_at $xl [expr {([lindex $Y_RESN 0] + [lindex $Y_RESN 1]) / 2.0}]
     }
 }
-# vss: the sheet of each column joined along the top edge
-R metal3 -0.5 $HTOT [expr {$WTOT + 0.5}] [expr {$HTOT + 0.4}]
+# vss: the sheet of each column and the plate beside lane 0 joined along the top edge
+R metal3 [expr {-$SHOULDER - $CP}] $HTOT [expr {$WTOT + 0.5}] [expr {$HTOT + 0.4}]
 
 # CODE TRACKS AND STACKS: track t of column j serves the unit in row t of that column.
 for {set k 0} {$k < $ROWS * $COLS} {incr k} {
