@@ -339,9 +339,9 @@ Found on the first layout of the fine bank, by its extraction and its checks.
      - Fix
      - Covered by
    * - 40
-     - The drawn bank puts about 3.2 fF of tank bus and stubs between each tank node and vss for
-       every unit, 0.37 to 0.41 pF a node in all, where the top's estimate is 20 fF for both
-       banks. Every unit then pulls about a third less: the span at coarse 8 is 155 to 177 ppm.
+     - The drawn bank puts about 3 fF of tank bus and stubs between each tank node and vss for
+       every unit, about 0.38 pF a node in all, where the top's estimate is 20 fF for both
+       banks. Every unit then pulls about a third less: the span at coarse 8 is 156 to 178 ppm.
      - high
      - Three routings recorded; the next is a unit with less metal per step, sized for the drawn
        tank together with the coarse and band banks. Until then the macro's fine rows stay on the

@@ -8,18 +8,20 @@
 # vertical axis: the P half (tank node res_p) on the left and the N half (res_n) on the right see
 # the same wiring. Positions inside a unit are given as d, the distance from that axis.
 #
-#   | res_p bus | P caps | inner_p bus | vdd | devices, code bar | vdd | inner_n bus | N caps | res_n bus |
+#   | res_p lane | P caps | inner_p bus | vdd | devices, code bar | vdd | inner_n bus | N caps | res_n lane |
 #
-# Over the caps the kit's m3 plates (tied to vss) abut into one sheet, and the strip between the
-# two cap columns carries the same sheet, so the code tracks on m4 are shielded from every tank
-# and inner node. Only a slot at the code bar lets each unit's code stack through.
+# Over the caps the kit's m3 plates (tied to vss) abut into one sheet along the column, and the
+# strip between the two cap columns carries the same sheet, so the code tracks on m4 are shielded
+# from every tank and inner node. Only a slot at the code bar lets each unit's code stack through.
+# The tank bus lies on the unit's edge in a lane with no m3 over it; columns are mirrored in
+# pairs, so that each lane serves the two columns beside it.
 
 set cap sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
 # Kit cap cell: fingers 1.77 um square at its origin, m3 plate 1.055 um wider on every side.
 set FING 1.77
 set OVER 1.055
-set CP 3.88                    ;# plate pitch: plates abut, so the m3 is one vss sheet
+set CP 3.88                    ;# plate pitch: plates abut, so the m3 is one vss sheet a column
 set SH 3.9                     ;# half width of the device strip, for eight m4 code tracks and two vdd buses
 set LANE 1.6                   ;# lane between the plates of two columns, with no m3 over the tank bus
 set XC [expr {$CP + $SH + $LANE / 2}]   ;# unit axis from the unit's left edge
@@ -41,7 +43,7 @@ set A 0.79                     ;# device centre from the axis: the two tap rings
 
 # Column buses (d of their centre lines) and the eight code tracks (offset from the axis, m4).
 set D_RES [expr {$XC}]         ;# res_p or res_n on the unit's edge, shared with the mirrored neighbour
-set W_RES 0.2
+set W_RES 0.2                  ;# narrow: its area then adds little to its fringe, most of its load
 set D_INNER 4.53               ;# inner node, in the inner lane, 0.275 um from the fingers
 set D_VDD 3.5
 set TRACKS {-2.85 -2.15 -1.45 -0.75 0.75 1.45 2.15 2.85}   ;# 0.7 um pitch: 0.35 um of m4 between pads

@@ -164,10 +164,12 @@ the switches and holders come from the kit's transistor generator (nf 1, with th
   centred. The switch and holder of both halves sit on the axis and share their tap rings; one m1
   code bar joins the four gates. The kit cells' m3 plates (on vss) abut into one sheet, carried
   over the device strip too, so the code tracks above it see no tank or inner node.
-- **Array** (`fine_bank`, 309 x 204 um with straps, 63,150 um2): 8 rows by 16 columns of units inside a ring
+- **Array** (`fine_bank`, 314 x 204 um with straps, 64,000 um2): 8 rows by 16 columns of units inside a ring
   of 52 dummy units, whose every node is tied to vss (holders' wells to vdd). Columns are mirrored
   in pairs, so that each tank bus lies in a 1.6 um lane between two columns, outside the plates,
-  and serves both: nine lanes a node, the two outer lanes of the dummy columns joined to res_n.
+  and serves both: nine lanes a node. res_p's ninth is the extra lane of the pairing; res_n's is
+  the left dummy column's outer lane, beside a vss plate drawn where a column would be, so that
+  it sees what an inner lane sees. The right dummy column's outer lane is tied to vss.
   Each column has eight m4 code tracks over the strip; a unit's stack in a slot of the sheet
   reaches the track of its row. Straps on m3 carry res_n and res_p above the array and vbank and
   vdd below it; the code ports are the tracks' ends on the bottom edge, in the port order of
@@ -201,29 +203,33 @@ estimates, because the drawn bank misses its span:
 
 | Row (fine benches) | Limit | Schematic, run K | Extraction, run D | Change |
 |---|---|---|---|---|
-| fine_step, typical | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.10 to 1.40 | about -37% |
-| fine_step, slow_cold | 1.4 to 2.8 ppm | 1.48 to 2.00 | 1.01 to 1.31 | about -33% |
-| fine_step, fast_hot | 1.4 to 2.8 ppm | 1.92 to 2.48 | 1.16 to 1.44 | about -41% |
-| fine_span, least over coarse codes | at least 180 ppm | 223 / 192 / 250 | 142 / 130 / 150 | -36% / -32% / -40% |
-| fine_step_mismatch (8 samples) | 1.4 to 2.8 ppm | 1.90 to 2.05 | 1.19 to 1.28 | about -37% |
-| fine_sum (own) | -0.1 to 0.1 ppm | -0.021 to 0.042 | 6.2 to 11.3 | unit copies 4 to 7% below the whole bank |
-| fine_span_drawn (fine_bank.toml, whole bank at coarse 8) | at least 180 ppm | | 167.7 / 154.6 / 176.6 | |
+| fine_step, typical | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.11 to 1.41 | about -37% |
+| fine_step, slow_cold | 1.4 to 2.8 ppm | 1.48 to 2.00 | 1.01 to 1.32 | about -33% |
+| fine_step, fast_hot | 1.4 to 2.8 ppm | 1.92 to 2.48 | 1.17 to 1.46 | about -40% |
+| fine_span, least over coarse codes | at least 180 ppm | 223 / 192 / 250 | 143 / 131 / 151 | -36% / -32% / -39% |
+| fine_step_mismatch (8 samples) | 1.4 to 2.8 ppm | 1.90 to 2.05 | 1.20 to 1.28 | about -37% |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.021 to 0.042 | 6.2 to 11.4 | unit copies 4 to 7% below the whole bank |
+| fine_span_drawn (fine_bank.toml, whole bank at coarse 8) | at least 180 ppm | | 168.9 / 155.7 / 178.0 | |
 
 Spans are given as typical / slow_cold / fast_hot. Run D is `make drawn-fine`
 (`signoff sim benches/drawn.toml fine_ac fine_mid`, every corner and the eight samples) on the
-layout of commit 63e661c, with the rest of the macro schematic and the top's wire-load estimates
+layout of commit e90791b, with the rest of the macro schematic and the top's wire-load estimates
 still in. fine_span_drawn is from run P, `signoff run signoff/fine_bank.toml` on the same commit.
 None of the macro's rows in `signoff/trimclock.toml` is simulated on the extraction: only
 fine_span_drawn, lvs_own and drc_own in `signoff/fine_bank.toml` are.
 
-The extraction adds about 3.2 fF between each tank node and vss for every unit (408 fF on res_p
-and 373 fF on res_n in all, with 36 fF to the code lines on each), against the 20 fF estimated in
-the top for both banks. A unit's switched capacitance falls by only 5% (0.32 against 0.40 fF at
-2 GHz), but the tank grows by about 0.2 pF differentially and every unit pulls about a third less.
+The extraction adds about 3 fF between each tank node and vss for every unit (378 fF on res_p
+and 374 fF on res_n in all, with 36 fF to the code lines on each), against the 20 fF estimated in
+the top for both banks. A unit alone switches 20% less (0.32 against 0.40 fF at 2 GHz), since its inner nodes carry about
+4.7 fF more to ground, and the tank grows by about 0.2 pF differentially, which lowers every
+unit's pulling further: the steps fall by about a third in all.
 Three routings are recorded in `doc/attempts/fine_span_drawn.md`, and the row is pending. The
 unit copies that the fine benches add to the macro are the unit extracted alone; they read 4 to
 7% less span than the whole bank switched in the macro (fine_sum), a difference not yet located.
-The layout leaves res_p 35 fF (8% of the bank's wiring on it) above res_n, also not yet located.
+Both tank nodes carry the same wiring to within 4 fF (431 and 427 fF in all). Magic's
+hierarchical extraction is not exact at that level: drawing the vss plate beside lane 0 also
+moved res_p's wiring by 30 fF (7%), 17 um from any res_p wire, so the extracted wiring carries
+about that uncertainty (doc/failures/fine_bank_layout.md).
 
 ## Results
 
@@ -348,7 +354,7 @@ on commits 7c38472 (tank benches, every corner), da3a7fe (bias_start, every corn
 (fine benches) and 30f687b and 838f444 (startup, every corner). Run L is signoff sim of rtl_bench, rtl_reset
 and flow on b0d1ea4 and the commits just before it, with at most two other runs beside it. Run Q is signoff sim at typical
 of divider and system on 0002ce0 and of pushing on 819bf53, whose pushing bench is the same. Run P
-is `signoff run signoff/fine_bank.toml` and `signoff sim` of its benches on 63e661c, timed by
+is `signoff run signoff/fine_bank.toml` and `signoff sim` of its benches on e90791b, timed by
 signoff's own check times and `time`.
 
 | Bench | What a run simulates | Analyses or time points | Runs in CI | CPU-minutes a run | Run |

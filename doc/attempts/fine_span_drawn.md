@@ -12,28 +12,31 @@ devices through their extraction view, dummy units left out).
 |---|---|---|---|---|
 | 1 | Units side by side, each with its own res_p and res_n bus in the lane under the kit cells' m3 plates, 0.3 um m2, straps 0.6 um apart | 158.7 | 146.5 | 167.6 |
 | 2 | Columns mirrored in pairs so that two columns share each tank bus (nine lanes a node), lanes 1.6 um wide outside the plates | 166.0 | not run | not run |
-| 3 | As 2, with 0.2 um buses and 2 um between the straps, both outer lanes joined to res_n | 167.7 | 154.6 | 176.6 |
+| 3 | As 2, with 0.2 um buses and 2 um between the straps, and res_n's ninth lane beside a vss plate like an inner lane | 168.9 | 155.7 | 178.0 |
 
-Attempt 3 is what is drawn. Between attempts 1 and 3 the span rose by 5% only.
+Attempt 3 is what is drawn. Between attempts 1 and 3 the span rose by 6% only.
 
 ## Why the span falls
 
-The extraction of attempt 3 puts 408 fF between res_p and vss, 36 fF to the code lines and 11 fF
-to res_n, and 373 fF between res_n and vss: about 3.2 fF a unit on each node, where the schematic
+The extraction of attempt 3 puts 378 fF between res_p and vss, 36 fF to the code lines and 11 fF
+to res_n, and 374 fF between res_n and vss: about 3 fF a unit on each node, where the schematic
 estimates 20 fF of wire for each tank node for both banks together. One unit alone, extracted,
-shows the split: its off capacitance seen from res_p is 5.20 fF against 1.88 fF in the schematic,
-and its on capacitance 5.52 fF against 2.27 fF, so the switched part falls by only 5% (0.32
-against 0.40 fF, a hand AC of the unit at 2 GHz), while the fixed part grows by 3.3 fF. Almost all
-of that is the unit's tank bus along its 19.4 um height and the three stubs to its C1 terminals
-(Magic's fringe to the substrate and the plates is about 38 aF for each um of edge). The tank gains
-about 0.2 pF differentially, and the pulling of a BVD resonator falls with the square of the
-load, so every unit, coarse and band step included, pulls about a third less.
+shows the split: its off capacitance seen from res_p is 5.10 fF against 1.88 fF in the schematic,
+and its on capacitance 5.41 fF against 2.27 fF, so the switched part falls by 20% (0.32 against
+0.40 fF, an ngspice AC of the unit alone at 2 GHz and typical), while the fixed part grows by
+3.2 fF. The switched part falls because each inner node carries about 4.7 fF more to ground:
+3.2 fF to the plates and the substrate and 1.3 fF to the vdd bus that runs beside its bus. Almost
+all of the fixed part is the unit's tank bus along its 19.4 um height and the three stubs to its
+C1 terminals (Magic's tech file gives metal 2 about 38 aF of fringe to the substrate for each um of edge). The
+tank gains about 0.2 pF differentially, and the pulling of a BVD resonator falls with the square
+of the load, so with the unit's own 20% every fine step falls by about a third; the coarse and
+band units, not simulated with the drawn bank, would lose their share of the pulling too.
 
 ## What the attempts show
 
-The bus and stub length comes from the unit's height: five 3.88 um kit cells a half, stacked. No
-routing of the same unit gets the fixed part to the few percent of the tank that the fine step
-needs, since the fine step of the schematic already uses most of the 1.4 to 2.8 ppm window over
-the corners (1.48 to 2.48 ppm). The next step is a unit with less metal per step: a smaller or
-denser capacitor cell and a step sized for the drawn tank, which moves the coarse and band banks
-too. The row stays pending with the figures of attempt 3.
+The three attempts changed the tank wiring only. The bus and stub length comes from the unit's
+height: five 3.88 um kit cells a half, stacked. No routing of the same unit gets the fixed part to
+the few percent of the tank that the fine step needs, since the fine step of the schematic already
+uses most of the 1.4 to 2.8 ppm window over the corners (1.48 to 2.48 ppm). The next steps are the inner nodes' wiring, and a unit with less metal
+per step: a smaller or denser capacitor cell and a step sized for the drawn tank, which moves the
+coarse and band banks too. The row stays pending with the figures of attempt 3.

@@ -18,8 +18,16 @@ own via1 pieces (10 markers a cell alone). Both are on `signoff/pending` as tool
 cells' finger squares. That check found the one error of the bank's own, a via2 of the leftmost
 tank lane that hung 0.14 um off the end of its strap; the straps now run 0.5 um past the array.
 
-**Tank wiring.** On the extraction every unit carries about 3.2 fF more from each tank node to
+**Tank wiring.** On the extraction every unit carries about 3 fF more from each tank node to
 ground than in the schematic, from its bus and stubs, and the span at coarse 8 fell to 147 to
-168 ppm on the first routing and 155 to 177 ppm on the third. The three attempts are in
+168 ppm on the first routing and 156 to 178 ppm on the third. The three attempts are in
 `doc/attempts/fine_span_drawn.md`; the macro's fine rows stay on the schematic until a unit with
 less tank metal is drawn.
+
+**Balance of the tank nodes.** With the columns mirrored in pairs, res_p has nine lanes between
+columns and res_n eight; joining both outer lanes of the dummy columns to res_n left res_p 35 fF
+above it, because an outer lane has metal on one side only. res_n's ninth lane is now the left
+outer lane with a vss plate drawn beside it, and the right outer lane is tied to vss: 431 and 427
+fF. Drawing that plate also moved res_p's wiring by 30 fF, although no res_p wire lies within 17 um
+of it, so Magic's hierarchical extraction of this array is uncertain by about 7% on a tank node's
+wiring; the cause inside Magic was not looked for.
