@@ -8,9 +8,12 @@ the finger square of a placed kit cell is counted as the kit's; the bank draws n
 Every other marker, of any rule or anywhere else, is the bank's own and is printed.
 """
 import re
-import sys
 
 import pya
+
+
+class ClassifyError(RuntimeError):
+    """Raised so that KLayout's batch mode exits non-zero, which sys.exit does not make it do."""
 
 FINGERS = pya.DBox(0, 0, 1.77, 1.77)   # the kit cell's fingers, from its origin
 KIT_RULE = "Via1 spacing"
@@ -20,7 +23,7 @@ layout.read(gds)
 top = layout.cell(cell)
 kit = layout.cell(cap)
 if top is None or kit is None:
-    sys.exit(f"drc_classify: {cell} or {cap} is not in {gds}")
+    raise ClassifyError(f"drc_classify: {cell} or {cap} is not in {gds}")
 fingers = pya.Box(0, 0, int(round(FINGERS.right / layout.dbu)), int(round(FINGERS.top / layout.dbu)))
 squares = []
 it = top.begin_instances_rec()
@@ -31,14 +34,20 @@ while not it.at_end():
 
 text = open(marks).read()
 if "DRC_DONE" not in text:
-    sys.exit(f"drc_classify: Magic's DRC did not finish ({marks})")
+    raise ClassifyError(f"drc_classify: Magic's DRC did not finish ({marks})")
 # a marker counts as the kit's if it lies wholly inside a finger square, to within 1 dbu
 region = pya.Region()
 for box in squares:
     region.insert(box.enlarged(1, 1))
 region.merge()
 kit_marks = own = 0
-for x1, y1, x2, y2, why in re.findall(r"^MARK (\S+) (\S+) (\S+) (\S+) (.*)$", text, re.M):
+for line in text.splitlines():
+    if not line.startswith("MARK"):
+        continue
+    found = re.fullmatch(r"MARK (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (-?[\d.]+) (.+)", line)
+    if not found:
+        raise ClassifyError(f"drc_classify: unreadable marker line in {marks}: {line}")
+    x1, y1, x2, y2, why = found.groups()
     box = pya.Box(*(int(round(float(v) / layout.dbu)) for v in (x1, y1, x2, y2)))
     if why.startswith(KIT_RULE) and (pya.Region(box) - region).is_empty():
         kit_marks += 1

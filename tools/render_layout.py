@@ -13,7 +13,7 @@ view.load_layout(gds, 0)
 layout = view.cellview(0).layout()
 top = layout.cell(cell)
 if top is None:
-    raise SystemExit(f"render_layout: no cell {cell} in {gds}")
+    raise RuntimeError(f"render_layout: no cell {cell} in {gds}")
 view.select_cell(top.cell_index(), 0)
 view.load_layer_props(LYP)
 view.max_hier()
