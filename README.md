@@ -233,60 +233,66 @@ about that uncertainty (doc/failures/fine_bank_layout.md).
 
 ## Results
 
-Only SIGNOFF PASS is signed off, and the macro is not signed off yet. Every figure is from
-schematic netlists with kit devices, junction areas and estimated wire loads (nothing is drawn
-yet), except the controller's rows, which come from its logic benches and the stock flow. They
-come from run K, which is `.ci/run` on a fresh clone of commit 5c613aa with an empty HOME. Its
-verdict was SIGNOFF OPEN: every failure is on the pending list, and the faults check caught all
-three planted faults. Every analog figure equals run J's (`.ci/run` on 4d5d436) to the printed
-digit.
+Only SIGNOFF PASS is signed off, and the macro is not signed off yet. The rows of
+`signoff/trimclock.toml` are from schematic netlists with kit devices, junction areas and
+estimated wire loads, except the controller's rows, which come from its logic benches and the
+stock flow. The rows of `signoff/fine_bank.toml` (fine_span_drawn, lvs_own, drc_own) are from the
+drawn fine bank's extraction, fine_span_drawn with the schematic core. All come from run M, which
+is `.ci/run` on a fresh clone of commit 00ec67d with an empty HOME. Its verdicts were SIGNOFF OPEN
+for both configurations: every failure is on the pending list, and the faults checks caught all
+four planted faults (three in trimclock, one in fine_bank). Every trimclock figure in the table equals run
+K's (`.ci/run` on 5c613aa, before the layout) to the printed digit.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | K | met |
-| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | K | pending |
-| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | K | pending |
-| single_mode | exactly 1 | 1 | 1 | 1 | K | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | K | met |
-| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | K | met |
-| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | K | met |
-| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | K | met |
-| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | K | met |
-| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | K | met |
-| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | K | met |
-| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | K | met |
-| fine_span | at least 180 ppm | 223 | 192 | 250 | K | met |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | K | met |
-| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | K | stretch, missed |
-| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | K | met |
-| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | K | met |
-| supply_current | at most 6 mA | 2.48 mA | | | K | met |
-| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | K | met |
-| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | K | met |
-| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | K | met |
-| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | K | met |
-| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | K | met |
-| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | K | met |
+| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | M | met |
+| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | M | pending |
+| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | M | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | M | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | M | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | M | met |
+| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | M | met |
+| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | M | met |
+| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | M | met |
+| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | M | met |
+| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | M | met |
+| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | M | met |
+| fine_span | at least 180 ppm | 223 | 192 | 250 | M | met |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | M | met |
+| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | M | stretch, missed |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | M | met |
+| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | M | met |
+| supply_current | at most 6 mA | 2.48 mA | | | M | met |
+| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | M | met |
+| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | M | met |
+| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | M | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | M | met |
+| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | M | met |
+| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | M | met |
 | trim_residual, phase_noise, model_agreement | | not built | | | | pending |
-| rtl_bench | 0 failures | 0 of 152 cases and the prescaler | | | K | met |
-| rtl_reset | 0 unknown outputs | 0 | | | K | met |
-| flow_violations | 0 | 0 | | | K | met |
-| flow_setup | at least 0 ns | 0.461 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | K | met |
-| flow_hold | at least 0 ns | 0.115 ns, worst of both | | | K | met |
+| rtl_bench | 0 failures | 0 of 152 cases and the prescaler | | | M | met |
+| rtl_reset | 0 unknown outputs | 0 | | | M | met |
+| flow_violations | 0 | 0 | | | M | met |
+| flow_setup | at least 0 ns | 0.461 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | M | met |
+| flow_hold | at least 0 ns | 0.115 ns, worst of both | | | M | met |
+| fine_span_drawn (fine_bank) | at least 180 ppm | 168.9 | 155.7 | 178.0 | M | pending, extracted |
+| lvs_own (own, fine_bank) | 0 mismatches | 0 (bank and unit) | | | M | met, extracted |
+| drc_own (own, fine_bank) | 0 markers | 0 | | | M | met, drawn |
 
-Run K took 27.8 minutes of wall time (1669 s) and 143 CPU-minutes on 8 cores (8,510 s of user
-and 60 s of system time, read by `/usr/bin/time` around `.ci/run`): 23 minutes in the spec check
-and 4.3 minutes in the faults check. The flow ran beside the benches in 15 minutes of wall time
-and 23 CPU-minutes (the flow's own logs), and rtl_bench in 230 s. That is inside CI's 50 minutes
-and 350 CPU-minutes, and under the 220 CPU-minutes that would let it land within 120 minutes on
-two cores. Run J, before the controller, took 28.1 minutes and 179 CPU-minutes with other work
-on the machine.
+Run M took 33.8 minutes of wall time (2030 s) and 163 CPU-minutes on 8 cores (9,734 s of user
+and 69 s of system time, read by `/usr/bin/time` around `.ci/run`): 3.3 minutes for
+`signoff/fine_bank.toml` (its drawn checks, fine_span_mid at three corners, layout_checks and the
+layout fault), then 25.8 minutes in trimclock's spec check and 4.6 minutes in its faults check.
+That is inside CI's 50 minutes and 350 CPU-minutes, and under the 220 CPU-minutes that would let
+it land within 120 minutes on two cores. Run K, before the layout, took 27.8 minutes and 143
+CPU-minutes.
 
 The faults check reran gm_ratio with `dac_legs_swapped` at every corner, where 35 of the 51
 ratios fell below 2 (worst 1.49 at slow_cold), and bias_startup with `no_startup_injector`,
 which read 40 us at typical (the loop never started). At fast_hot leakage starts the loop
 without the injector (doc/bias_startup.md). rtl_bench with `coarse_keeps_last` counted 22
-failures.
+failures. In fine_bank, `m3_island_small` gave 384 of Magic's markers outside the kit cells
+(drc_own), three for each of the 128 code stacks.
 
 The band rows, the heaviest and lightest tanks, the swing margin, the amplitude drift and
 fine_sum are the project's own rows in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio
