@@ -19,7 +19,7 @@
 set cap sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
 # Kit cap cell: fingers 1.77 um square at its origin, m3 plate 1.055 um wider on every side.
-set FING 1.77
+set FING 1.77                  ;# the fingers' side; the finger square's outer edge is at d = SH + OVER + FING
 set OVER 1.055
 set CP 3.88                    ;# plate pitch: plates abut, so the m3 is one vss sheet a column
 set SH 3.9                     ;# half width of the device strip, for eight m4 code tracks and two vdd buses
@@ -99,16 +99,17 @@ set PFET [instance list celldef scratch_p]
 # ---------------------------------------------------------------------------------------------
 # One half of a unit (or of a dummy) at origin (ox, oy).
 proc half {ox oy side dummy} {
-    global cap CP OVER FING UH CAPKIND YN YP YCODE A D_RES W_RES D_INNER D_VDD NFET PFET XC
+    global cap CP SH OVER FING UH CAPKIND YN YP YCODE SLOT A D_RES W_RES D_INNER D_VDD NFET PFET XC
+    set dout [expr {$SH + $OVER + $FING}]   ;# outer edge of the fingers, 6.725 from the axis
 
     # CAPACITORS
     # P half: fingers at x = ox + OVER; N half mirrored about the unit's axis.
     for {set k 0} {$k < 5} {incr k} {
         set yc [expr {$oy + $k * $CP + $OVER}]
         if {$side < 0} {
-            place $cap [expr {$ox + $XC - 6.725}] $yc
+            place $cap [expr {$ox + $XC - $dout}] $yc
         } else {
-            place $cap [expr {$ox + $XC + 6.725}] $yc h
+            place $cap [expr {$ox + $XC + $dout}] $yc h
         }
         # C0, the inner node: stub from the corner nearest the axis to the inner bus.
         H metal2 $ox $side [expr {$D_INNER - 0.15}] 5.2 [expr {$yc + 1.45}] [expr {$yc + 1.77}]
@@ -175,9 +176,8 @@ proc half {ox oy side dummy} {
     H metal1 $ox $side [expr {$A - 0.145}] [expr {$A + 0.145}] [expr {$oy + $YCODE}] [expr {$yp - 0.35}]
 
     # M3 SHEET OVER THE STRIP, with the slot at the code bar
-    global SLOT
-    H metal3 $ox $side 0.0 3.9 $oy [expr {$oy + $YCODE - $SLOT}]
-    H metal3 $ox $side 0.0 3.9 [expr {$oy + $YCODE + $SLOT}] [expr {$oy + $UH}]
+    H metal3 $ox $side 0.0 $SH $oy [expr {$oy + $YCODE - $SLOT}]
+    H metal3 $ox $side 0.0 $SH [expr {$oy + $YCODE + $SLOT}] [expr {$oy + $UH}]
 }
 
 proc unit {ox oy dummy} {

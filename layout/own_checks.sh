@@ -15,7 +15,7 @@ lay="$root/build/layout"
 out="${SIGNOFF_DIR:-$lay}"
 magic=(magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc")
 cap=sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-for f in fine_bank.spice fine_bank.gds fine_bank.mag fine_unit.mag fine_dummy.mag; do
+for f in fine_bank.gds fine_unit.flat.spice; do
   [[ -f "$lay/$f" ]] || { echo "own_checks: $lay/$f is missing (run make layout)" >&2; exit 1; }
 done
 
@@ -42,7 +42,7 @@ lvs)
   echo "lvs_mismatch = $mismatch"
   ;;
 drc)
-  (cd "$out" && "${magic[@]}" "$root/layout/drc_counts.tcl" "$lay/fine_bank.gds" fine_bank > drc_bank.log 2>&1)
+  (cd "$out" && "${magic[@]}" "$root/layout/drc_marks.tcl" "$lay/fine_bank.gds" fine_bank > drc_bank.log 2>&1)
   klayout -b -rd gds="$lay/fine_bank.gds" -rd cell=fine_bank -rd marks="$out/drc_bank.log" \
     -rd cap="$cap" -r "$root/layout/drc_classify.py"
   ;;

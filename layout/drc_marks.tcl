@@ -1,5 +1,5 @@
 # Magic's full DRC of a GDS, flattened as signoff reads it, printing each marker in um:
-#   magic -dnull -noconsole -rcfile sky130A.magicrc layout/drc_counts.tcl GDS CELL
+#   magic -dnull -noconsole -rcfile sky130A.magicrc layout/drc_marks.tcl GDS CELL
 # Used by layout/own_checks.sh on the drawn bank.
 if {[catch {
     set gds [lindex $argv end-1]
