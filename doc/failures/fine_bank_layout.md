@@ -31,3 +31,6 @@ outer lane with a vss plate drawn beside it, and the right outer lane is tied to
 fF. Drawing that plate also moved res_p's wiring by 30 fF, although no res_p wire lies within 17 um
 of it, so Magic's hierarchical extraction of this array is uncertain by about 7% on a tank node's
 wiring; the cause inside Magic was not looked for.
+Two extractions of the same .mag files gave the same total capacitance on every net (8,705 fF in
+all, 431 and 427 fF on the tank nodes) but split some code-line couplings differently among the
+inner nodes, so element lists from two runs are not compared line by line.
