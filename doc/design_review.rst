@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first build, and a third time once the macro
-had landed. Each finding below names the case that failed, the fix taken into the plan, and the
+The plan was reviewed twice before and during the first build, a third time once the macro had
+landed, and a fourth time with the controller and the drawn fine bank in the tree. Each finding below names the case that failed, the fix taken into the plan, and the
 bench or row in this repository that covers it. Where that bench or row is not built yet, the
 finding is listed in ``signoff/pending`` under the part it waits for.
 
@@ -44,8 +44,9 @@ Found by hand calculation against the plan, with no simulation.
      - fail was raised when the coarse search ended on code 0 or 16, which the fine bank still
        trims.
      - medium
-     - An end code is a normal coarse result. fail only when the fine search ends on an end code
-       and the count is still off by more than half a step plus one count.
+     - An end code is a normal coarse result. fail only when the kept fine code's own count is
+       more than 2 counts from the target (row 44 replaced the first rule, which used the
+       measured step at the fine end codes).
      - ``rtl_bench``: errors of -1000 to +1000 ppm on each table, coarse end codes with no fail
        and fine end codes with fail on a table of 128 ppm coarse steps.
    * - 5
@@ -54,7 +55,9 @@ Found by hand calculation against the plan, with no simulation.
      - medium
      - The kick steps a source in the motional arm, which sets the motional current and the Cm
        voltage. The steady state is restored the same way.
-     - ``startup_tau`` (make startup, too long for CI), ``system`` rows, tests/test_envelope.py.
+     - ``startup_tau`` at every corner in CI (15 ps step, within 0.72% of the 2 ps run at
+       typical, doc/startup_step.md; ``make startup`` repeats it at 7.5 ps), ``system`` rows,
+       tests/test_envelope.py.
    * - 6
      - A switch junction in series with the coarse MIM makes the step grow faster than the MIM,
        so the step ratio between slow_cold and fast_hot reaches 9%.
@@ -112,15 +115,16 @@ simulating the first core, bias and dividers with stand-in banks.
        150 ppm cannot cover.
      - high
      - Four band units of about 1000 ppm, searched before the coarse code.
-     - ``band_step`` (tank_extra, 1045 to 1139 ppm over the three corners). ``trim_residual``
-       (not built yet).
+     - ``band_step`` (tank_extra, 1042 to 1146 ppm over the three corners, run M).
+       ``trim_residual`` (not built yet).
    * - 13
      - The system bench borrowed typical's swing at every corner.
      - medium
      - Each corner starts from its own recorded steady state.
      - ``system`` and ``swing_margin``, each corner from its own record in
-       ``benches/steady_state.spice`` (``make steady``). The record predates the last bias change,
-       listed in pending.
+       ``benches/steady_state.spice`` (``make steady`` on the cells of 5182d5e; the one later
+       change, the start-up sense device, moves slow_cold's core current by 0.25%), and
+       ``amplitude_drift`` under 1% at every corner (run M).
    * - 14
      - At isel 7 the low-frequency differential mode can grow near 470 MHz.
      - high
@@ -151,14 +155,14 @@ simulating the first core, bias and dividers with stand-in banks.
      - The swing is about half of the planned 0.8 V differential.
      - medium
      - The divider works from about 0.1 V on each tank node.
-     - ``swing_margin`` (divider bench), 6.8 to 8.4 over the corners.
+     - ``swing_margin`` (divider bench), 7.04 to 8.50 over the corners (run M).
    * - 20
      - With band units the slow_cold worst-case tank is 2.14 pF, where a core sized for 2.3 gives
        about 1.8.
      - high
      - Size for 2.3 at band 2, coarse 16, fine 128 at slow_cold.
-     - ``gm_ratio`` (2.58 at slow_cold), ``gm_ratio_heaviest`` (1.83 at slow_cold, pending),
-       doc/attempts/gm_ratio_heaviest.md.
+     - ``gm_ratio`` (2.45 at slow_cold, run M), ``gm_ratio_heaviest`` (1.73 at slow_cold,
+       pending), doc/attempts/gm_ratio_heaviest.md.
    * - 21
      - The lightest tank has the least damping of the low-frequency mode.
      - high
@@ -364,3 +368,41 @@ Found on the first layout of the fine bank, by its extraction and its checks.
      - Tool items on the pending list, with netgen on the simulated netlist and Magic's markers
        outside the kit cells' finger squares standing in.
      - ``lvs_own``, ``drc_own`` (signoff/fine_bank.toml), the fault ``m3_island_small``.
+
+Controller quantisation
+-----------------------
+
+Found by running the controller's Verilator bench on a frequency table with fine steps of 1.0 to
+1.46 ppm and unit mismatch, swept in 50 ppm steps of resonator error, and by reading the fail rule
+against the counts that one window can give.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - Each count is the true count rounded up or down by the window's phase, so the last bracket
+       can lie one code beside the crossing. At -900 ppm a trim ended 1.71 counts off at a
+       1.14-count step, a correct result that the bench's rule of half the step plus one count
+       judged a failure.
+     - medium
+     - The bench judges every trim against 2 counts, the bound for any step below 3 counts
+       (above it, half the step plus one), shown by a brute force of the search with random
+       window phases.
+     - ``rtl_bench`` on three tables with unit mismatch and mean fine steps of 1.0, 1.9 and
+       2.8 ppm, swept in 50 ppm steps; tests/test_trim_search.py (worst residual 1.97 to 1.99
+       counts below a 3-count step).
+   * - 44
+     - fail at a fine end code used the measured step, which can exceed the true step by 2
+       counts: with a 2.5 ppm step, code 128 at 3.6 ppm counted 3 and code 127 counted 7 give
+       done without fail, outside the 3 ppm limit.
+     - medium
+     - fail when the kept code's own count is more than 2 counts from the target, at any code.
+     - ``rtl_bench``: fine end codes 3.1 to 3.9 ppm off at a 2.5 ppm step, and a mid code 3.2
+       ppm off at a 6.4 ppm step; tests/test_trim_search.py shows the old rule passing a part
+       3.6 ppm off. doc/failures/trim_fail_rule.md.

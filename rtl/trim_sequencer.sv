@@ -28,12 +28,13 @@ module trim_sequencer #(
 
   localparam int TIMER_WIDTH = $clog2(WINDOW_CYCLES + 1);
 
-  localparam logic [2:0] BAND_LAST  = 3'd4;
-  localparam logic [2:0] BAND_RESET = 3'd2;
-  localparam logic [4:0] COARSE_END = 5'd16;
-  localparam logic [4:0] COARSE_MID = 5'd8;
-  localparam logic [7:0] FINE_END   = 8'd128;
-  localparam logic [7:0] FINE_MID   = 8'd64;
+  localparam logic [2:0]  BAND_LAST   = 3'd4;
+  localparam logic [2:0]  BAND_RESET  = 3'd2;
+  localparam logic [4:0]  COARSE_END  = 5'd16;
+  localparam logic [4:0]  COARSE_MID  = 5'd8;
+  localparam logic [7:0]  FINE_END    = 8'd128;
+  localparam logic [7:0]  FINE_MID    = 8'd64;
+  localparam logic [19:0] FAIL_COUNTS = 20'd2;
 
   typedef enum logic [2:0] {
     IDLE,        // waiting for start
@@ -92,8 +93,7 @@ module trim_sequencer #(
   logic        bisect_more;
   logic        keep_low;
   logic [7:0]  nearest;
-  logic [21:0] final_error_twice;
-  logic [21:0] fail_margin;
+  logic [19:0] final_error;
   logic        fine_fail;
 
   assign trial       = (stage == COARSE_SEARCH) ? {3'b000, coarse_code} : fine_code;
@@ -106,10 +106,11 @@ module trim_sequencer #(
   assign keep_low = error_low <= error;
   assign nearest  = keep_low ? low : high;
 
-  assign final_error_twice = {1'b0, keep_low ? error_low : error, 1'b0};
-  assign fail_margin       = 22'(distance(count_low, measured)) + 22'd2;
-  assign fine_fail         = (nearest == 8'd0 || nearest == FINE_END)
-                             && final_error_twice > fail_margin;
+  // A trim within reach never counts more than 2 from the target, whatever the window phase, and
+  // a count of 2 or less means a true error under 3 counts. The measured step is no guide here,
+  // since it can exceed the true step by 2 counts.
+  assign final_error = keep_low ? error_low : error;
+  assign fine_fail   = final_error > FAIL_COUNTS;
 
   logic start_rise;
   assign start_rise = start_synced && !start_last;

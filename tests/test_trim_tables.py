@@ -11,7 +11,7 @@ spec = importlib.util.spec_from_file_location("gen_trim_tables", CASES / "gen_tr
 tables = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(tables)
 
-NAMES = [corner.name for corner in tables.CORNERS] + ["synthetic"]
+NAMES = [corner.name for corner in tables.CORNERS] + ["synthetic"] + [name for name, _, _ in tables.MISMATCH_TABLES]
 
 
 def read_table(path):
@@ -77,3 +77,11 @@ def test_committed_tables_match_the_generator(tmp_path, capsys):
     tables.main(tmp_path)
     for name in NAMES:
         assert (tmp_path / f"trim_table_{name}.txt").read_text() == (CASES / f"trim_table_{name}.txt").read_text()
+
+
+@pytest.mark.parametrize("name, step, seed", tables.MISMATCH_TABLES)
+def test_mismatch_table_has_its_mean_step_and_unequal_units(name, step, seed):
+    _, table = read_table(CASES / f"trim_table_{name}.txt")
+    steps = tables.fine_steps(table)[tables.BAND_MID, tables.COARSE_MID]
+    assert steps.mean() == pytest.approx(step, abs=0.01)
+    assert 0.02 < np.std(steps) / steps.mean() < 0.1

@@ -7,7 +7,7 @@ build="${SIGNOFF_DIR:-build/rtl_bench}"
 mkdir -p "$build"
 build="$(cd "$build" && pwd)"
 cases=tests/cases
-corners=(typical slow_cold fast_hot synthetic)
+corners=(typical slow_cold fast_hot synthetic mismatch_low mismatch_mid mismatch_high)
 for corner in "${corners[@]}"; do rm -f "$build/$corner.log" "$build/$corner.exit"; done
 started=$SECONDS
 
@@ -43,27 +43,32 @@ grep ' result=fail' "$build/selftest.log" || true
 echo "checker self-test: $selftest_failures failures"
 
 # RUNS
-# Two runs at a time, each on one table; every run ends with a summary line.
+# Three runs at a time, each on one table with its resonator errors; every run ends with a
+# summary line. The mismatch tables are swept in 50 ppm steps, so the crossing falls at many
+# places between two fine codes.
 runs=(
-  "typical sweep,unreachable,boundary,control,selfcheck"
-  "slow_cold sweep,unreachable,boundary,control"
-  "fast_hot sweep,unreachable,boundary,control"
-  "synthetic sweep,ends"
+  "typical sweep,unreachable,boundary,control,selfcheck -1000:1000:100"
+  "slow_cold sweep,unreachable,boundary,control -1000:1000:100"
+  "fast_hot sweep,unreachable,boundary,control -1000:1000:100"
+  "synthetic sweep,ends,steps -1000:1000:100"
+  "mismatch_low sweep -1000:1000:50"
+  "mismatch_mid sweep -1000:1000:50"
+  "mismatch_high sweep -1000:1000:50"
 )
 run_one() {
-  local corner=$1 groups=$2 code=0
-  "$bench" --table "$cases/trim_table_$corner.txt" --label "$corner" --cases "$groups" \
+  local corner=$1 groups=$2 errors=$3 code=0
+  "$bench" --table "$cases/trim_table_$corner.txt" --label "$corner" --cases "$groups" --errors "$errors" \
     >"$build/$corner.log" 2>&1 || code=$?
   echo "$code" >"$build/$corner.exit"
 }
 pids=()
 for run in "${runs[@]}"; do
-  read -r corner groups <<<"$run"
-  if (( ${#pids[@]} == 2 )); then
+  read -r corner groups errors <<<"$run"
+  if (( ${#pids[@]} == 3 )); then
     wait "${pids[0]}"
     pids=("${pids[@]:1}")
   fi
-  run_one "$corner" "$groups" &
+  run_one "$corner" "$groups" "$errors" &
   pids+=($!)
 done
 for pid in "${pids[@]}"; do wait "$pid"; done
@@ -72,7 +77,7 @@ failures=$selftest_failures
 failing=()
 (( selftest_failures == 0 )) || failing+=("checker_selftest")
 for run in "${runs[@]}"; do
-  read -r corner groups <<<"$run"
+  read -r corner groups _ <<<"$run"
   log="$build/$corner.log"
   summary=$(grep "^summary $corner " "$log" || true)
   if [[ "$(cat "$build/$corner.exit")" != 0 || -z "$summary" ]]; then

@@ -28,6 +28,7 @@ constexpr uint64_t kTrimCycles = 22 * kMeasureCycles;
 constexpr double kWindowSeconds = 0.032;
 constexpr double kPrescale = 64.0;
 constexpr uint32_t kTarget = 1'000'000;
+constexpr long long kFailCounts = 2;
 
 constexpr int kBands = 5;
 constexpr int kCoarseCodes = 17;
@@ -124,10 +125,15 @@ double ideal_count(const Table& table, const Codes& codes, double error_ppm) {
 struct Residual {
   double error;  // counts, also ppm at the target
   double step;   // counts, the fine step towards the target
+  double bound;  // counts
   bool within;
 };
 
-// Residual rule: within half the local fine step plus one count.
+// One count of quantisation can leave the last bracket one code beside the crossing, and the kept
+// code counted no more than the other. Below a 3-count step that keeps the true error under 2
+// counts, above it under half the step plus one.
+double residual_bound(double step) { return step < 3 ? 2.0 : step / 2 + 1; }
+
 Residual residual_rule(const Table& table, const Codes& codes, double error_ppm, uint32_t target = kTarget) {
   const double count = ideal_count(table, codes, error_ppm);
   const double error = count - target;
@@ -135,7 +141,8 @@ Residual residual_rule(const Table& table, const Codes& codes, double error_ppm,
   neighbour.fine += error > 0 ? 1 : -1;
   if (neighbour.fine < 0 || neighbour.fine >= kFineCodes) neighbour.fine = codes.fine + (error > 0 ? -1 : 1);
   const double step = std::fabs(count - ideal_count(table, neighbour, error_ppm));
-  return {error, step, 2 * std::fabs(error) <= step + 2};
+  const double bound = residual_bound(step);
+  return {error, step, bound, std::fabs(error) < bound};
 }
 
 // The trim search of the architecture on ideal counts, rounded to whole counts.
@@ -158,7 +165,6 @@ Reference reference_trim(const Table& table, double error_ppm, uint32_t target =
     }
   }
 
-  long long count_lo = 0, count_hi = 0;
   auto search = [&](int Codes::*field, int end) {
     int lo = 0, hi = end;
     while (hi - lo > 1) {
@@ -171,16 +177,23 @@ Reference reference_trim(const Table& table, double error_ppm, uint32_t target =
     Codes at_lo = codes, at_hi = codes;
     at_lo.*field = lo;
     at_hi.*field = hi;
-    count_lo = measure(at_lo);
-    count_hi = measure(at_hi);
-    codes.*field = distance(count_lo) <= distance(count_hi) ? lo : hi;
+    codes.*field = distance(measure(at_lo)) <= distance(measure(at_hi)) ? lo : hi;
   };
   search(&Codes::coarse, kCoarseCodes - 1);
   search(&Codes::fine, kFineCodes - 1);
 
-  const long long final_count = measure(codes);
-  const bool end_code = codes.fine == 0 || codes.fine == kFineCodes - 1;
-  return {codes, end_code && 2 * distance(final_count) > std::llabs(count_lo - count_hi) + 2};
+  return {codes, distance(measure(codes)) > kFailCounts};
+}
+
+// Equal bands, 128 ppm coarse steps and equal fine steps about 2 GHz.
+Table synthetic_table(double fine_step_ppm) {
+  Table table;
+  table.name = "synthetic";
+  for (int band = 0; band < kBands; ++band)
+    for (int coarse = 0; coarse < kCoarseCodes; ++coarse)
+      for (int fine = 0; fine < kFineCodes; ++fine)
+        table.at(band, coarse, fine) = 2e9 * (1 - 128e-6 * (coarse - 8) - fine_step_ppm * 1e-6 * (fine - 64));
+  return table;
 }
 
 Codes clamp_set(int band_set, int coarse_set, int fine_set) {
@@ -195,6 +208,7 @@ struct Outcome {
   bool has_trim = false;
   Codes codes;
   double count_error = 0;
+  double step = 0;
   bool busy = false, done = false, fail = false;
   std::vector<std::string> problems;
 
@@ -444,8 +458,8 @@ void report(const Outcome& outcome, const char* kind = "case") {
   const bool pass = outcome.problems.empty();
   std::printf("%s %s/%s", kind, label.c_str(), outcome.name.c_str());
   if (outcome.has_trim) {
-    std::printf(" error_ppm=%+.1f %s count_error_ppm=%+.2f", outcome.error_ppm, show(outcome.codes).c_str(),
-                outcome.count_error);
+    std::printf(" error_ppm=%+.1f %s count_error_ppm=%+.2f step=%.2f", outcome.error_ppm,
+                show(outcome.codes).c_str(), outcome.count_error, outcome.step);
   }
   std::printf(" busy=%d done=%d fail=%d result=%s", outcome.busy, outcome.done, outcome.fail, pass ? "pass" : "fail");
   if (!pass) {
@@ -496,7 +510,11 @@ Outcome trim(Bench& bench, const Table& table, const std::string& name, double e
 
   take_status(bench, outcome);
   outcome.codes = bench.codes();
-  if (outcome.codes.valid()) outcome.count_error = residual_rule(table, outcome.codes, error_ppm).error;
+  if (outcome.codes.valid()) {
+    const Residual residual = residual_rule(table, outcome.codes, error_ppm);
+    outcome.count_error = residual.error;
+    outcome.step = residual.step;
+  }
   return outcome;
 }
 
@@ -506,8 +524,8 @@ void expect_trimmed(const Table& table, Outcome& outcome) {
   if (!outcome.codes.valid()) return;
   const Residual residual = residual_rule(table, outcome.codes, outcome.error_ppm);
   char text[96];
-  std::snprintf(text, sizeof text, "residual %.2f counts beyond half the %.2f count step plus one", residual.error,
-                residual.step);
+  std::snprintf(text, sizeof text, "residual %.2f counts, not under %.2f at a %.2f count step", residual.error,
+                residual.bound, residual.step);
   outcome.expect(residual.within, text);
 }
 
@@ -594,6 +612,36 @@ void end_code_cases(Bench& bench, const Table& table) {
     outcome.expect((want.band < 0 || got.band == want.band) && (want.coarse < 0 || got.coarse == want.coarse) &&
                        (want.fine < 0 || got.fine == want.fine),
                    "codes differ from the expected end codes");
+    report(outcome);
+  }
+}
+
+// Tables whose counted step misleads: a 2.5 ppm fine step, where code 128 sits 3.1 to 3.9 ppm
+// high and code 127 about 2.5 more, so its count can read 3 against 7, and a 6.4 ppm step, whose
+// crossing midway between two codes leaves both 3.2 counts off. Each must end with fail.
+void measured_step_cases() {
+  struct StepCase {
+    const char* name;
+    double fine_step_ppm;
+    Codes codes;   // the code whose true error is set
+    double error;  // counts at that code
+  };
+  const StepCase cases[] = {
+      {"fine_end128_step2.5_at+3.1", 2.5, {0, 16, 128}, 3.1},
+      {"fine_end128_step2.5_at+3.4", 2.5, {0, 16, 128}, 3.4},
+      {"fine_end128_step2.5_at+3.6", 2.5, {0, 16, 128}, 3.6},
+      {"fine_end128_step2.5_at+3.9", 2.5, {0, 16, 128}, 3.9},
+      {"fine_end0_step2.5_at-3.6", 2.5, {0, 0, 0}, -3.6},
+      {"fine_step6.4_mid_code_at+3.2", 6.4, {0, 8, 70}, 3.2},
+  };
+  for (const StepCase& step_case : cases) {
+    const Table table = synthetic_table(step_case.fine_step_ppm);
+    Bench bench(table);
+    const double error = ((kTarget + step_case.error) / ideal_count(table, step_case.codes, 0) - 1) * 1e6;
+    Outcome outcome = trim(bench, table, step_case.name, error);
+    outcome.expect(outcome.done && !outcome.busy, "trim did not end");
+    outcome.expect(outcome.fail, "fail not asserted");
+    outcome.expect(std::fabs(outcome.count_error) > 2, "ended within 2 counts, which the case does not reach");
     report(outcome);
   }
 }
@@ -889,17 +937,17 @@ int selftest() {
   check(thermometer_value(across, 4) == 33, "thermometer_across_words");
   check(thermometer_value(hole, 4) == -1, "thermometer_hole_across_words_rejected");
 
-  // Synthetic table, 128 ppm coarse and 2 ppm fine steps about 2 GHz
-  Table table;
-  for (int band = 0; band < kBands; ++band)
-    for (int coarse = 0; coarse < kCoarseCodes; ++coarse)
-      for (int fine = 0; fine < kFineCodes; ++fine)
-        table.at(band, coarse, fine) = 2e9 * (1 - 128e-6 * (coarse - 8) - 2e-6 * (fine - 64));
-
+  const Table table = synthetic_table(2.0);
   check(residual_rule(table, {2, 8, 64}, 0).within, "residual_on_target");
-  check(residual_rule(table, {2, 8, 64}, 1.9).within, "residual_one_count_over_half_step");
+  check(residual_rule(table, {2, 8, 64}, 1.9).within, "residual_1.9_counts_over_within");
+  check(residual_rule(table, {2, 8, 64}, -1.9).within, "residual_1.9_counts_under_within");
+  check(!residual_rule(table, {2, 8, 64}, 2.1).within, "residual_2.1_counts_over_rejected");
+  check(!residual_rule(table, {2, 8, 64}, -2.1).within, "residual_2.1_counts_under_rejected");
   check(!residual_rule(table, {2, 8, 66}, 0).within, "residual_two_fine_codes_off_rejected");
   check(!residual_rule(table, {2, 16, 128}, 4000).within, "residual_out_of_reach_rejected");
+  check(residual_bound(2.99) == 2.0 && residual_bound(4.0) == 3.0, "residual_bound_below_and_above_3_counts");
+  const Residual wide = residual_rule(synthetic_table(5.0), {2, 8, 64}, 2.9);
+  check(wide.within && std::fabs(wide.step - 5.0) < 0.01, "residual_2.9_counts_within_at_a_5_count_step");
 
   const Reference middle = reference_trim(table, 0);
   check(middle.codes == Codes{0, 8, 64} && !middle.fail, "reference_tie_keeps_band0");
@@ -938,7 +986,7 @@ std::vector<double> parse_errors(const std::string& text) {
 int usage() {
   std::fprintf(stderr,
                "usage: trim_bench --table PATH [--check-table] [--label NAME] [--errors FIRST:LAST:STEP|E1,E2,...]\n"
-               "                  [--cases sweep,unreachable,boundary,ends,control,selfcheck]\n"
+               "                  [--cases sweep,unreachable,boundary,ends,steps,control,selfcheck]\n"
                "       trim_bench --selftest\n");
   return 2;
 }
@@ -990,6 +1038,7 @@ int main(int argc, char** argv) {
     else if (group == "unreachable") unreachable_cases(bench, table);
     else if (group == "boundary") boundary_cases(bench, table);
     else if (group == "ends") end_code_cases(bench, table);
+    else if (group == "steps") measured_step_cases();
     else if (group == "control") control_cases(bench, table);
     else if (group == "selfcheck") wrong_expectation_check(bench, table);
     else {

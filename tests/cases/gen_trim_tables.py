@@ -89,11 +89,15 @@ class Tank:
     band_units: np.ndarray
     coarse_units: np.ndarray
     fine_unit: float
+    fine_units: np.ndarray = None  # each unit's own capacitance, where the units mismatch
 
     def chip_capacitance(self, band, coarse, fine):
         band_sum = np.concatenate([[0.0], np.cumsum(self.band_units)])
         coarse_sum = np.concatenate([[0.0], np.cumsum(self.coarse_units)])
-        return self.fixed + band_sum[band] + coarse_sum[coarse] + fine * self.fine_unit
+        if self.fine_units is None:
+            return self.fixed + band_sum[band] + coarse_sum[coarse] + fine * self.fine_unit
+        fine_sum = np.concatenate([[0.0], np.cumsum(self.fine_units)])
+        return self.fixed + band_sum[band] + coarse_sum[coarse] + fine_sum[fine]
 
     def carrier(self, band, coarse, fine):
         return parallel_resonance(self.fs, CE + self.chip_capacitance(band, coarse, fine))
@@ -110,6 +114,45 @@ def fit_tank(corner):
     fixed = C_CHIP_MID - band_units[:BAND_MID].sum() - coarse_units[:COARSE_MID].sum() - FINE_MID * fine
     fs = corner.carrier_mid / parallel_resonance(1.0, CP_MID)
     return Tank(fs, fixed, band_units, coarse_units, fine)
+
+
+# UNIT MISMATCH
+
+# Mean fine step at band 2 and coarse 8 of each table in counts (ppm at the target), and its
+# seed. Over the bands and coarse codes that the trims of -1000 to +1000 ppm visit, the steps of
+# the three tables cover 1.0 to 2.8 counts and a little beyond.
+MISMATCH_TABLES = (
+    ("mismatch_low", 1.0, 11),
+    ("mismatch_mid", 1.9, 12),
+    ("mismatch_high", 2.8, 13),
+)
+MISMATCH_SIGMA = 0.05  # of each fine unit, about the spread of the schematic unit's samples
+
+
+def scaled_tank(tank, scale, factors):
+    """Every bank unit scaled alike, each fine unit by its own factor, mid-code carrier unchanged."""
+    band_units = scale * tank.band_units
+    coarse_units = scale * tank.coarse_units
+    fine_units = scale * tank.fine_unit * factors
+    fixed = (C_CHIP_MID - band_units[:BAND_MID].sum() - coarse_units[:COARSE_MID].sum()
+             - fine_units[:FINE_MID].sum())
+    return Tank(tank.fs, fixed, band_units, coarse_units, scale * tank.fine_unit, fine_units)
+
+
+def fine_steps(table):
+    return -np.diff(table, axis=2) / TARGET_HZ * 1e6
+
+
+def mismatch_tank(step, seed):
+    """The typical tank with its bank units scaled until the mean fine step at mid code is step."""
+    factors = 1 + MISMATCH_SIGMA * np.random.default_rng(seed).standard_normal(FINE_CODES - 1)
+    base = fit_tank(CORNERS[0])
+    low, high = 0.1, 3.0
+    for _ in range(60):
+        scale = (low + high) / 2
+        got = fine_steps(corner_table(scaled_tank(base, scale, factors)))[BAND_MID, COARSE_MID].mean()
+        low, high = (scale, high) if got < step else (low, scale)
+    return scaled_tank(base, (low + high) / 2, factors)
 
 
 # TABLES
@@ -185,7 +228,16 @@ def main(folder=HERE):
                     f"carrier of the {corner.name} corner at zero resonator error", table)
     write_table(folder / "trim_table_synthetic.txt",
                 "synthetic, equal bands, 128 ppm coarse steps, 2 ppm fine steps", synthetic_table())
-
+    for name, step, seed in MISMATCH_TABLES:
+        tank = mismatch_tank(step, seed)
+        table = corner_table(tank)
+        steps_ppm = fine_steps(table)
+        print(f"{name}: fixed {tank.fixed * 1e15:.1f} fF, fine steps {steps_ppm[1:4].min():.2f} to "
+              f"{steps_ppm[1:4].max():.2f} ppm at bands 1 to 3, errors reaching 2 GHz "
+              f"{ppm(TARGET_HZ, table.max()):+.0f} to {ppm(TARGET_HZ, table.min()):+.0f} ppm")
+        write_table(folder / f"trim_table_{name}.txt",
+                    f"typical tank, bank units scaled to a mean fine step of {step} ppm at mid code, "
+                    f"fine units with {MISMATCH_SIGMA:.0%} random mismatch (seed {seed})", table)
 
 if __name__ == "__main__":
     sys.exit(main())
