@@ -11,21 +11,12 @@ corners=(typical slow_cold fast_hot synthetic mismatch_low mismatch_mid mismatch
 for corner in "${corners[@]}"; do rm -f "$build/$corner.log" "$build/$corner.exit"; done
 started=$SECONDS
 
-for tool in verilator g++ make; do
-  command -v "$tool" >/dev/null || { echo "rtl_bench: $tool is not installed" >&2; exit 1; }
-done
 for corner in "${corners[@]}"; do
   [[ -s "$cases/trim_table_$corner.txt" ]] || { echo "rtl_bench: $cases/trim_table_$corner.txt is missing" >&2; exit 1; }
 done
 
 # BUILD
-# One thread, and -O2 without -march=native, which gcc 12 miscompiles.
-verilator --cc --exe --build --no-timing -O2 --build-jobs 1 \
-  -CFLAGS "-O2 -std=c++17" -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" \
-  --top-module trim_core -Mdir "$build/obj" -o trim_bench \
-  rtl/*.sv benches/rtl/trim_bench.cpp >"$build/build.log" 2>&1 \
-  || { tail -n 30 "$build/build.log" >&2; echo "rtl_bench: build failed" >&2; exit 1; }
-bench="$build/obj/trim_bench"
+bench=$(bash benches/rtl/build_bench.sh "$build")
 
 for corner in "${corners[@]}"; do
   "$bench" --check-table --table "$cases/trim_table_$corner.txt" >/dev/null || exit 1
