@@ -1,0 +1,55 @@
+phase_noise: tank susceptance slope and noise current across the tank at the carrier, isel 5, band 2, coarse 8, fine 64
+* ngspice has no periodic noise analysis and its devices are silent in transient, so the phase
+* noise that model.phase_noise prints is an estimate: .noise at the operating point, taken at the
+* carrier, put into Leeson's form with the recorded steady swing.
+* The resonator stays in the .noise circuit, so the input-referred noise at iprobe is the whole
+* noise current across the tank (chip side and the resonator's 4kT Re{Y}).
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/resonator.spice
+xres res_p res_n bvd
+iprobe res_n res_p dc 0 ac 1
+
+* RESISTOR CHECK
+* A kit resistor on its own node, whose .noise must give 4kT/R in every run.
+itest 0 rtest dc 0 ac 1
+xrtest rtest 0 0 sky130_fd_pr__res_high_po_0p35 l=3.5
+
+.control
+save res_p res_n v.xres.vterm#branch rtest
+let root = 0
+let fa = 0
+let fb = 0
+
+* CARRIER ESTIMATE
+ac lin 201 1.9e9 2.1e9
+let yim = imag(1/v(res_p,res_n))
+meas ac fest when yim=0 rise=1
+let root = fest
+
+* TANK AROUND THE CARRIER
+let fa = root - 1e6
+let fb = root + 1e6
+ac lin 201 $&fa $&fb
+wrdata pn_tank v(res_p,res_n) i(v.xres.vterm)
+
+* NOISE AT THE CARRIER
+* Each noise analysis leaves its integrated noise as the current plot, and its densities in the
+* plot before it.
+* ngspice refuses .noise under KLU, which the project's options set, so the rest of the run
+* uses the Sparse 1.3 solver. The save list of the AC sweeps holds no noise vectors, and
+* ngspice runs no .noise under it.
+option sparse
+save all
+let fa = root - 200e3
+let fb = root + 200e3
+noise v(res_p,res_n) iprobe lin 5 $&fa $&fb
+setplot previous
+wrdata pn_noise inoise_spectrum onoise_spectrum
+
+* RESISTOR NOISE
+noise v(rtest) itest lin 2 1e5 1e6
+setplot previous
+wrdata pn_resistor inoise_spectrum onoise_spectrum
+echo "phase_noise_done = 1"
+.endc
+.end
