@@ -2,9 +2,10 @@ CONFIG := signoff/trimclock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT := build/layout
+DATASHEET_RUNS ?= build/signoff/trimclock/spec
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup crossings harness clean
+.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup isel crossings datasheet harness clean
 
 test: pytest signoff
 
@@ -49,6 +50,14 @@ steady:
 # Start-up from a 10 mV kick at every corner at half the step that CI takes
 startup:
 	signoff sim benches/long.toml startup --samples 0
+
+# Core current, conductance ratio and growing modes at isel 0 to 7, every corner
+isel:
+	signoff sim benches/long.toml isel --samples 0
+
+# The datasheet's plots in doc/ from the run folders in DATASHEET_RUNS (BENCH/CORNER under each)
+datasheet:
+	$(PYTHON) tools/datasheet.py $(DATASHEET_RUNS)
 
 # Each block's shortest bench once at the crossings of the supply, temperature and passive ranges
 crossings:
