@@ -119,7 +119,7 @@ def new_figure():
 def save(plt, figure, name):
     path = DOC / name
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Description": "Written by tools/datasheet.py (make datasheet)"})
     plt.close(figure)
     print(f"{path.relative_to(ROOT)}: {path.stat().st_size // 1024} kB")
 
@@ -148,8 +148,8 @@ def plot_fine_step(folders):
     for corner, by_coarse in steps_of.items():
         for coarse, steps in by_coarse.items():
             axis.plot(np.arange(1, len(steps) + 1), steps, linewidth=1, label=f"{corner}, coarse {coarse}")
-    for limit in (1.4, 2.8):
-        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
+    for limit, label in ((1.4, "specification's limits"), (2.8, None)):
+        axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8, label=label)
     axis.set_xlabel("fine code")
     axis.set_ylabel("step (ppm)")
     axis.set_title("Fine step against code, band 2, AC (schematic)", fontsize=10)

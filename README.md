@@ -431,6 +431,8 @@ Other targets:
 | `make steady` | Renews `benches/steady_state.spice` from a 250 ns run of the whole macro at each corner (about 95 minutes with the three corners and other runs sharing the machine) |
 | `make crossings` | Runs each block's shortest bench once at the crossings of `benches/crossings.toml` (fast and hot at 1.71 V, and the passives against the devices), recorded in `doc/crossings.md` |
 | `make startup` | The startup bench at half its CI step (7.5 ps) at every corner, `benches/long.toml` |
+| `make isel` | Core current, conductance ratio and growing modes at isel 0 to 7 at mid code, every corner (`benches/long.toml`, `meas/isel.py`), recorded in `doc/datasheet.md` |
+| `make datasheet` | Writes the datasheet's plots into `doc/` (`tools/datasheet.py`, which needs matplotlib) from the run folders in DATASHEET_RUNS, default `build/signoff/trimclock/spec`; a plot whose runs are absent is skipped with a message |
 | `make layout` | Draws the fine bank and its unit in Magic into `build/layout`, extracts both with the kit's capacitor cells as devices, and flattens the netlists (`tools/flatten_netlist.py`) |
 | `make layout-png` | Renders the array and the unit from the last `make layout` into `doc/fine_bank_layout.png` and `doc/fine_unit_layout.png` with KLayout |
 | `make drawn-fine` | fine_ac at every corner and fine_mid with its samples on the drawn bank's extraction (`benches/drawn.toml`), outside CI |
@@ -440,7 +442,7 @@ Other targets:
 Verilog, g++, Yosys, OpenROAD and KLayout on the path and OpenROAD-flow-scripts under `$FLOW_HOME`, and stops
 if one is missing. It makes its own Python environment (numpy, pytest) outside the tree, and
 passes with an empty HOME.
-`tools/plot_tank.py` also needs matplotlib, which CI does not install.
+`tools/plot_tank.py` and `tools/datasheet.py` also need matplotlib, which CI does not install.
 
 ## Sign-off
 
@@ -473,6 +475,8 @@ checks cannot serve this bank and are tool items on the pending list (see Fine b
 
 ## Documents
 
+- `doc/datasheet.md` is the macro's datasheet: pins, operating conditions, electrical
+  characteristics over the corners, the isel settings, the trim procedure and the plots.
 - `doc/design_review.rst` holds the findings of the plan's reviews and what covers each.
 - `doc/failures/` has a note for each design failure met, with its cause and fix.
 - `doc/attempts/` records each attempt at a limit that is still missed.

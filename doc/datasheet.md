@@ -1,0 +1,235 @@
+# trimclock datasheet
+
+trimclock is a 500 MHz clock macro for SKY130 (sky130A). A cross-coupled NMOS pair sustains an
+external BAW resonator at 2 GHz, and a current-mode divide-by-2, a static divide-by-2 and a
+buffer deliver clk_out to the chip's clock generator. Three thermometer-coded capacitor banks
+(band, coarse and fine) pull the carrier, and the trim controller sets them at production test
+against the tester's 10 MHz reference. In the product the fused codes are loaded with no clock.
+
+The figures below are from the schematic netlists with kit devices, junction areas and estimated
+wire loads unless a row says extracted or model. Every figure names its run, and the runs are
+listed at the end.
+
+## Block diagram
+
+```
+   vdd ──────────────┬──────────────────────────────┐
+ isel[2:0] ─► [bias] ├─ pbias, pcasc ─► [osc_core] ──┼── res_p ●──┐
+               │     │                   tank ═══════┼── res_n ●──┴─ BAW resonator (off-macro)
+               │     │                     ╪══ [coarse_bank] ◄── band[3:0], coarse[15:0] ◄─┐
+               │     │                     ╪══ [fine_bank]   ◄── fine[127:0] ◄─────────────┤
+               │     └─ vbank ─────────────┘                                               │
+               └─ ncml, vcmin ─► [cml_div2] ◄═ tank                                        │
+                                    ║ 1 GHz                                                │
+                                [static_div2] ─► [clk_buffer] ─► clk_out 500 MHz           │
+                                                                   │                       │
+                                     ref_clk 10 MHz ─► [trim_ctrl] ◄┘ clk_in               │
+                                     fuses (*_set) ──►      └──────────────────────────────┘
+```
+
+## Pins
+
+| Macro port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| res_p, res_n | analog | Resonator terminals, which are the tank nodes |
+| clk_out | output | 500 MHz CMOS clock, loaded by a sky130_fd_sc_hd__clkbuf_8 and 50 fF of wire |
+| isel[2:0] | input | Core current 250 uA x (isel + 1), default 5 |
+| band[3:0] | input | Thermometer code, default 2 (band[1:0] set) |
+| coarse[15:0] | input | Thermometer code, a 1 adds capacitance and lowers the carrier |
+| fine[127:0] | input | Thermometer code, a 1 adds capacitance |
+
+| trim_ctrl port | Direction | Description |
+|---|---|---|
+| ref_clk | input | 10 MHz reference |
+| rst_n | input | Asynchronous reset, active low, to band 2, coarse 8, fine 64 |
+| start | input | A rising edge starts a trim |
+| clk_in | input | The macro's clk_out |
+| target[19:0] | input | Count expected in 32 ms, 1,000,000 for a 10 MHz reference |
+| code_load | input | While high, the bank outputs follow the set inputs with no clock |
+| band_set[2:0], coarse_set[4:0], fine_set[7:0] | input | Binary codes from the fuses |
+| band[3:0], coarse[15:0], fine[127:0] | output | Thermometer codes to the banks |
+| busy, done, fail | output | Status |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -20 | 27 | 100 | C |
+| Resonator (BVD bench model) | | Ce 1.0 pF, Cm 60 fF, Qm 1000 | | |
+| Resonator error before trim | -1000 | | 1000 | ppm |
+
+The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -20 C, high resistors and
+capacitors) and fast_hot (ff, 1.89 V, 100 C, low resistors and capacitors). The resonator's
+motional frequency is tuned once, at typical, so that band 2, coarse 8 and fine 64 give a 2.000 GHz AC carrier.
+
+## Electrical characteristics
+
+Min and Max are the smallest and largest figure over the three corners, and Typ is the figure at
+typical. Where a corner gives a range over codes, the range is shown. isel is 5 unless stated.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
+|---|---|---|---|---|---|---|
+| Carrier, untrimmed, running | mid code | 1997.75 | 2000.18 | 2003.18 | MHz | schematic, S6 |
+| Output frequency | mid code, typical only | | 500.035 | | MHz | schematic, M |
+| Divide ratio | mid code | 4.0000 | 4.0001 | 4.0001 | | schematic, M |
+| Supply current | typical, 1.8 V, 27 C | | 2.48 | | mA | schematic, M |
+| Core current, both branches | mid code, other isel in the table below | 1197 | 1520 | 2242 | uA | schematic, N |
+| Conductance ratio, least over coarse codes | spec at least 2 | 2.45 | 2.77 | 2.84 | | schematic, M |
+| Conductance ratio, heaviest tank | band 4, coarse 16, fine 128 | 1.73 | 1.9995 | 2.11 | | schematic, M |
+| Growing modes | every coarse code at isel 5 and 7, lightest and heaviest tanks | 1 | 1 | 1 | | schematic, M |
+| Coarse range up from mid code | spec at least 1024 | 1074 | 1098 | 1125 | ppm | schematic, M |
+| Coarse range down from mid code | spec at least 1024 | 1075 | 1080 | 1089 | ppm | schematic, M |
+| Coarse step | spec at most 150 | 133.7 | 133.7 to 138.0 | 142.5 | ppm | schematic, M |
+| Band step | | 1042 | 1083 to 1104 | 1146 | ppm | schematic, M |
+| Fine step | every code at coarse 0, 8, 16, spec 1.4 to 2.8 | 1.48 | 1.72 to 2.27 | 2.48 | ppm | schematic, M |
+| Fine step, drawn bank | every code at coarse 0, 8, 16 | 1.01 | 1.11 to 1.41 | 1.46 | ppm | extracted, D |
+| Fine span, least over coarse codes | spec at least 180 | 192 | 223 | 250 | ppm | schematic, M |
+| Fine span, drawn bank | coarse 8 | 155.7 | 168.9 | 178.0 | ppm | extracted, M |
+| Pushing | 1.71 to 1.89 V, mid code | 6.4 | 9.0 | 14.5 | ppm | schematic, M |
+| Start-up time constant | 10 mV kick, coarse 16, fine 128 | 85.6 | 91.0 | 109.3 | ns | schematic, M |
+| Bias start-up | supply ramps of 1 us and 1 ms | 0.60 | 0.68 | 0.89 | us | schematic, M |
+| Steady tank swing | peak differential, mid code | 0.408 | 0.493 | 0.595 | V | schematic, steady |
+| Divider swing margin | steady swing on a node over the least swing that divides by 4 | 7.04 | 7.04 | 8.50 | | schematic, M |
+| Amplitude drift | over 100 carrier cycles | 0.20 | 0.56 | 0.84 | % | schematic, M |
+| Trim residual | resonator errors of -1000 to +1000 ppm | not yet measured | | | ppm | model |
+| Phase noise at 100 kHz | estimate, spec at most -118 | not yet measured | | | dBc/Hz | model |
+| Model agreement, offset against coarse code | spec within 10 | not yet measured | | | ppm | model and schematic |
+| Carrier against code from the model | | not yet measured | | | MHz | model |
+| Trim time | 10 MHz ref_clk | | 640.07 | | ms | logic bench, T1 |
+
+Notes on the table:
+
+- The running carrier sits 340, 475 and 624 ppm below the AC carrier at slow_cold, typical and
+  fast_hot, a large-signal shift that the trim absorbs because it counts the running clock.
+- The conductance ratio at the heaviest tank misses 2 at slow_cold and typical. Only a fast die
+  with a resonator well above nominal trims to that tank, and it is met at fast_hot.
+- The drawn fine bank's tank wiring cuts every unit's pulling by about a third, so the macro's
+  fine rows stay on the schematic until the bank is redrawn.
+- Phase noise will be an estimate from .noise at the operating point in Leeson's form, since
+  ngspice has no periodic noise analysis.
+
+## Core current setting
+
+isel sets the core current in steps of 250 uA. The table gives, at mid code (band 2, coarse 8,
+fine 64), the drain current of both core devices at the operating point, the negative
+conductance over the resonator's conductance at the AC carrier, and the number of growing modes.
+The modes are counted as the tank benches count them, as crossings of the negative real axis by
+the tank admittance from 1 kHz to 10 GHz at 200 points a decade. Each cell gives typical /
+slow_cold / fast_hot (schematic, run N).
+
+| isel | Nominal core current (uA) | Core current (uA) | Conductance ratio | Growing modes |
+|---|---|---|---|---|
+| 0 | 250 | 254 / 199 / 379 | -0.54 / -0.40 / -0.79 | 0 / 0 / 0 |
+| 1 | 500 | 507 / 397 / 753 | 0.38 / 0.42 / 0.21 | 0 / 0 / 0 |
+| 2 | 750 | 761 / 599 / 1124 | 1.20 / 1.15 / 1.10 | 0 (1) / 0 (1) / 0 (1) |
+| 3 | 1000 | 1014 / 796 / 1500 | 1.95 / 1.79 / 1.91 | 1 / 1 / 1 |
+| 4 | 1250 | 1267 / 1001 / 1866 | 2.62 / 2.39 / 2.62 | 1 / 1 / 1 |
+| 5 | 1500 | 1520 / 1197 / 2242 | 3.23 / 2.91 / 3.28 | 1 / 1 / 1 |
+| 6 | 1750 | 1772 / 1397 / 2612 | 3.79 / 3.40 / 3.86 | 1 / 1 / 1 |
+| 7 | 2000 | 2024 / 1591 / 2987 | 4.30 / 3.82 / 4.39 | 1 / 1 / 1 |
+
+- A ratio of at least 2, the specification's limit, needs isel 4 or more at every corner, and
+  isel 3 gives 1.79 to 1.95. The default, isel 5, leaves 2.91 to 3.28 at mid code, and the
+  least over the coarse codes is 2.45 to 2.84 (run M).
+- At isel 2 the ratio is just above 1, and the log sweep, whose points lie 2.3 MHz apart near
+  2 GHz, misses the crossing. With the narrow sweep's points added the count is 1 (in
+  parentheses), so the resonator mode grows there too, with little margin.
+- Below isel 2 the core cannot make up the resonator's loss, and at isel 0 the chip side is
+  itself lossy (a negative ratio).
+- The AC carrier rises with the core current, by 155, 100 and 225 ppm from isel 4 to 5 at
+  typical, slow_cold and fast_hot (2000.82 to 2001.13, 1998.22 to 1998.42 and 2003.98 to
+  2004.43 MHz, run N). A part must therefore be trimmed at the isel it runs with.
+- The current is about 20% under nominal at slow_cold and about 50% over it at fast_hot, from
+  the bias's rise with temperature that the core needs.
+
+## Trim
+
+The controller counts clk_out through a 4-bit prescaler (31.25 MHz at 2 GHz) for 320,000
+ref_clk cycles (32 ms), so the target count is 1,000,000 and one count is 1 ppm. Each
+measurement waits 32 ref_clk cycles for the carrier to settle after a code change.
+
+1. A rising start with code_load low raises busy and clears done and fail.
+2. Coarse 8 and fine 64 are held while band 0 to 4 are measured. The band whose count is nearest
+   the target is kept (a tie keeps the lower band).
+3. A successive approximation over coarse 0 to 16 takes four decisions, then both neighbours of
+   the last one are measured and the nearer is kept. An end code is a normal result.
+4. The same search runs over fine 0 to 128 with seven decisions and two neighbours.
+5. busy falls and done rises. fail rises as well when the kept fine code's own count is more
+   than 2 counts from the target, at any code.
+
+That is 20 measurements, and a trim takes 640.07 ms of ref_clk time (logic bench, run T1), of
+which 20 windows of 320,032 cycles make 640.064 ms. A trim within reach ends under 2 counts from the target wherever the fine step is below 3
+counts, so a count of 2 or less means a true error under 3 ppm. A part that counts more is
+beyond the banks' reach or has a fine step outside the specification's. If the count has not
+been reported 16 ref_clk cycles after the window closes, as when the oscillator never starts,
+the trim ends with done and fail.
+
+## Fuse restore
+
+While code_load is high, band, coarse and fine are decoded straight from band_set, coarse_set
+and fine_set with no clock, so the fused codes are restored at power-up with ref_clk stopped.
+A set value above its end code (band 4, coarse 16, fine 128) is clamped, and with ref_clk
+running it also sets fail. A code_load pulse shorter than a ref_clk period still loads, and the
+outputs never step when code_load falls. Note that with ref_clk stopped the outputs hold the
+loaded codes only while code_load stays high. A start while code_load is high is ignored, and a
+code_load during a trim ends it with done and fail.
+
+## Trimmable resonator window
+
+The window at a corner is the range of resonator errors for which a trim ends with done, no
+fail and a residual within 3 ppm. It comes from the model's trim bench, which drives the
+controller's bench with the model's frequency table at that corner: the running carrier at mid
+code from a short transient of the macro from the corner's steady record, plus the model's
+offsets against band, coarse and fine code. The resonator error scales the whole table.
+
+The reach is counted at the band in use. The band search keeps the band nearest the target,
+and from there only the coarse and fine ranges of that band are left. The coarse step goes as
+1/Cp^2, so the coarse range at band 4 is about 0.77 of band 2's and at band 0 about 1.3 times
+it. The edge of the window is therefore the band offset of band 0 or band 4, plus the coarse
+range at that band, plus half the fine span, each taken from the table and not from band 2.
+
+| Corner | Lowest resonator error | Highest resonator error | Run |
+|---|---|---|---|
+| typical | from the model's trim bench, not yet run | | |
+| slow_cold | from the model's trim bench, not yet run | | |
+| fast_hot | from the model's trim bench, not yet run | | |
+
+## Plots
+
+The plots are written by `make datasheet` (`tools/datasheet.py`) from the run folders named in
+DATASHEET_RUNS, and a plot whose runs are absent is skipped, never drawn from anything else.
+
+![Fine step against fine code](datasheet_fine_step.png)
+
+Fine step against code at coarse 0, 8 and 16, band 2, typical (schematic, run R). The step
+falls with the coarse code because the pulling goes as 1/Cp^2.
+
+![Start-up envelope](datasheet_startup.png)
+
+Start-up envelope at slow_cold, the corner with the longest time constant in run M, from a
+10 mV kick at coarse 16 and fine 128 (schematic, run U). The fit runs from 20 ns until the
+envelope first reaches a third of its final swing.
+
+![Drawn fine bank](fine_bank_layout.png)
+
+The drawn fine bank, 8 rows by 16 columns of units inside a ring of dummy units (`make
+layout-png`).
+
+The carrier against coarse code (model and transistors, `datasheet_carrier.png`) and the phase
+noise against offset (`datasheet_phase_noise.png`, an estimate) are not yet measured. They
+will be drawn from the model_check and phase_noise runs at the three corners.
+
+## Runs
+
+| Run | What was run |
+|---|---|
+| M | `.ci/run` on a fresh clone of commit 00ec67d |
+| D | `make drawn-fine` on the layout of commit e90791b, the rest of the macro schematic |
+| T1 | The controller's logic bench (rtl_bench) as recorded in the README's trim sequence, which does not name the commit |
+| S6 | signoff sim of system at each corner on commit 6da6645, each corner from its own steady record |
+| steady | `make steady` on the cells of commit 5182d5e |
+| N | signoff sim of isel (`benches/long.toml`) at each corner, one at a time, on commit 0c5ccfe |
+| R | signoff sim of fine_ac at typical on commit 67b42ad |
+| U | signoff sim of startup at slow_cold on commit 0c5ccfe |
