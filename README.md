@@ -411,7 +411,8 @@ and the tank benches give run H's figures at every corner.
 
 The long runs stay make targets. `make steady` took 88 minutes for its three corners and
 `make crossings` about 45 minutes with five runs side by side, both on earlier tank and fine
-benches. The start-up comparison between step lengths is in doc/startup_step.md.
+benches. `make isel` runs 17 AC analyses of the macro a corner and took about 4 minutes a
+corner with other runs sharing the machine (doc/datasheet.md). The start-up comparison between step lengths is in doc/startup_step.md.
 
 ## Running
 

@@ -130,6 +130,8 @@ slow_cold / fast_hot (schematic, run N).
 | 6 | 1750 | 1772 / 1397 / 2612 | 3.79 / 3.40 / 3.86 | 1 / 1 / 1 |
 | 7 | 2000 | 2024 / 1591 / 2987 | 4.30 / 3.82 / 4.39 | 1 / 1 / 1 |
 
+- At isel 5 the ratio and the carrier equal those of tank_ac at coarse 8 (3.234 and
+  2001.13 MHz at typical, run V), which checks the bench against the one that CI runs.
 - A ratio of at least 2, the specification's limit, needs isel 4 or more at every corner, and
   isel 3 gives 1.79 to 1.95. The default, isel 5, leaves 2.91 to 3.28 at mid code, and the
   least over the coarse codes is 2.45 to 2.84 (run M).
@@ -200,6 +202,8 @@ range at that band, plus half the fine span, each taken from the table and not f
 
 The plots are written by `make datasheet` (`tools/datasheet.py`) from the run folders named in
 DATASHEET_RUNS, and a plot whose runs are absent is skipped, never drawn from anything else.
+The two below were written with DATASHEET_RUNS set to the signoff sim folders of runs R and U
+(`build/signoff/trimclock.sim.fine_ac/spec` and `build/signoff/trimclock.sim.startup/spec`).
 
 ![Fine step against fine code](datasheet_fine_step.png)
 
@@ -210,7 +214,7 @@ falls with the coarse code because the pulling goes as 1/Cp^2.
 
 Start-up envelope at slow_cold, the corner with the longest time constant in run M, from a
 10 mV kick at coarse 16 and fine 128 (schematic, run U). The fit runs from 20 ns until the
-envelope first reaches a third of its final swing.
+envelope first reaches a third of its final swing, and gives 109.31 ns, as in run M.
 
 ![Drawn fine bank](fine_bank_layout.png)
 
@@ -233,3 +237,4 @@ will be drawn from the model_check and phase_noise runs at the three corners.
 | N | signoff sim of isel (`benches/long.toml`) at each corner, one at a time, on commit 0c5ccfe |
 | R | signoff sim of fine_ac at typical on commit 67b42ad |
 | U | signoff sim of startup at slow_cold on commit 0c5ccfe |
+| V | signoff sim of tank_ac at typical on commit 63488d3 |
