@@ -24,7 +24,7 @@ def model_check(folder):
     model = blocks.from_folder(folder)
     band, mid, fine = REFERENCE
     modelled = model.table()[band, :, fine]
-    simulated = np.array([carrier_of(folder / f"model_check_full_{code}") for code in range(COARSE_CODES)])
+    simulated = np.array([carrier_of(folder / f"model_full_{code}") for code in range(COARSE_CODES)])
     model_offset = carrier.ppm(modelled, modelled[mid])
     simulated_offset = carrier.ppm(simulated, simulated[mid])
     for error in model_offset - simulated_offset:

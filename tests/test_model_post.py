@@ -68,7 +68,7 @@ def full_folder(folder, coarse_error=None):
         if coarse_error is not None:
             added_c += coarse_error[coarse]
         centre = 2.001e9 - (coarse - 8) * 270e3
-        write_tank(folder / f"model_check_full_{coarse}", np.linspace(centre - 1.5e6, centre + 1.5e6, 301),
+        write_tank(folder / f"model_full_{coarse}", np.linspace(centre - 1.5e6, centre + 1.5e6, 301),
                    added_c, added_g - coarse_total(2, 8)[1])
     return folder
 
