@@ -119,9 +119,12 @@ The swing fall is the model's, from the loss conductance. It is about twice the 
 running macro, so the running offsets at the end codes differ from the AC offsets by 52 to
 66 ppm in the model (with k from each corner's recorded pair) against about 45 ppm on the
 running macro. The comparison with the running macro at coarse 0, 8 and 16 decides which is
-right. The swing of a current-limited core falls less than the inverse of the loss where the
-devices do not switch fully.
+right.
 
 Each analysis of the macro with both banks beside it took about 32 s of CPU with two or three
-other runs sharing the machine, against 3.5 to 5 s for the macro alone, so model_check costs
-about 12 CPU-minutes a corner.
+other runs sharing the machine, so model_check costs about 12 CPU-minutes a corner. The fine
+bank on its own is the cause. In scratch runs of model_check's deck at typical on 195ed38
+(ngspice alone, one thread, `rusage` after each analysis, the machine shared as above), each
+AC after the first took about 3.5 s with neither bank beside the macro, 3.8 s with the coarse
+bank, 27 s with the fine bank and 30 s with both, while the first op took 1.5 to 3.1 s in every
+case. A deck that includes the block runs also carries both banks through its own analyses.
