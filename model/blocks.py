@@ -1,4 +1,5 @@
-"""The model's parameters from the files of its block runs (benches/model_blocks_run.spice)."""
+"""The model's parameters from the files of its block runs (benches/model_macro.spice and the banks
+alone, benches/banks_alone_run.spice)."""
 
 from pathlib import Path
 
@@ -54,18 +55,20 @@ def units(totals, name):
     return capacitance, conductance
 
 
-def from_folder(folder, resonator=None):
-    """The model at the corner of the block runs in `folder`."""
+def from_folder(folder, resonator=None, banks=None):
+    """The model at the corner of the block runs in `folder`, with the banks' files in `banks`
+    (default `folder`)."""
     folder = Path(folder)
+    banks = Path(banks) if banks is not None else folder
     resonator = resonator or read_resonator()
     chip = chip_side(folder / "model_chip")
 
     # Units are taken at the reference code's carrier, where the chip side is as measured.
     carrier = float(parallel_resonance(resonator, chip.capacitance_at))
 
-    band = [at_frequency(folder / f"model_coarse_band{code}", carrier) for code in range(BANDS)]
-    coarse = [at_frequency(folder / f"model_coarse_code{code}", carrier) for code in range(COARSE_CODES)]
-    fine = [at_frequency(folder / f"model_fine_code{code}", carrier) for code in FINE_MEASURED]
+    band = [at_frequency(banks / f"model_coarse_band{code}", carrier) for code in range(BANDS)]
+    coarse = [at_frequency(banks / f"model_coarse_code{code}", carrier) for code in range(COARSE_CODES)]
+    fine = [at_frequency(banks / f"model_fine_code{code}", carrier) for code in FINE_MEASURED]
 
     band_units = Units(*units(band, "band"))
     coarse_units = Units(*units(coarse, "coarse"))

@@ -13,7 +13,7 @@ from meas import carrier
 from meas.post import carrier_of, emit
 from meas.spicedata import DataError
 
-from . import blocks
+from . import alone, blocks
 from .resonator import ModelError
 from .tank import COARSE_CODES, REFERENCE
 
@@ -21,7 +21,7 @@ TABLE = "model_check_table.txt"
 
 
 def model_check(folder):
-    model = blocks.from_folder(folder)
+    model = blocks.from_folder(folder, banks=alone.run(folder))
     band, mid, fine = REFERENCE
     modelled = model.table()[band, :, fine]
     simulated = np.array([carrier_of(folder / f"model_full_{code}") for code in range(COARSE_CODES)])

@@ -18,6 +18,12 @@ FINE_C = 0.25e-12  # fine bank at fine 64
 COARSE_UNIT = np.linspace(12.5e-15, 14.5e-15, 16)
 BAND_UNIT = np.array([100e-15, 110e-15, 120e-15, 130e-15])
 FINE_UNIT = 0.3e-15
+
+
+@pytest.fixture(autouse=True)
+def banks_in_the_run_folder(monkeypatch):
+    """The banks' files are written beside the macro's here, so no ngspice run of the banks."""
+    monkeypatch.setattr(post.alone, "run", lambda folder: folder)
 UNIT_G = 1e-6
 CHIP_SWEEP = np.linspace(1.985e9, 2.017e9, 161)
 BANK_SWEEP = np.linspace(1.985e9, 2.017e9, 5)

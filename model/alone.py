@@ -1,0 +1,80 @@
+"""The banks alone, run as a circuit of their own at the corner and operating point of a deck's run.
+
+Each analysis of the macro repeats a set-up that grows as its transistors times its nodes, and
+the fine bank beside the macro made every AC about eight times slower, so the banks get their own
+ngspice run. It takes the models, corner, seed and cells of the deck's own run (run.sp up to its
+cells include), so a mismatch sample or a planted fault reaches the banks as it reaches the macro.
+"""
+
+import re
+import subprocess
+from pathlib import Path
+
+from .resonator import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+FOLDER = "banks_alone"
+OPERATING_POINT = {"v(xdut.vbank)": "alone_bank", "v(vdd)": "alone_supply",
+                   "v(res_p)": "alone_tank_p", "v(res_n)": "alone_tank_n"}
+# The lines of signoff's own ngspice start-up that the kit's models and one thread need
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def operating_point(path):
+    """Parameters of the banks alone from the macro's op printed into model_op."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"{path}: {error}") from error
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match and match.group(1).lower() in OPERATING_POINT:
+            values[OPERATING_POINT[match.group(1).lower()]] = float(match.group(2))
+    missing = sorted(set(OPERATING_POINT.values()) - set(values))
+    if missing:
+        raise ModelError(f"{path}: no value for {', '.join(missing)}")
+    if not 0 < values["alone_bank"] < values["alone_supply"] or not 0 < values["alone_tank_p"] < values["alone_supply"]:
+        raise ModelError(f"{path}: operating point out of range: {values}")
+    return values
+
+
+def header(run_deck):
+    """The models, corner, options and cells of a deck's run: its lines up to the cells include."""
+    try:
+        lines = Path(run_deck).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"{run_deck}: {error}") from error
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if len(ends) != 1:
+        raise ModelError(f"{run_deck}: expected one '.include cells.spice' line, found {len(ends)}")
+    cells = Path(run_deck).parent / "cells.spice"
+    if not cells.is_file():
+        raise ModelError(f"{cells} is missing")
+    return lines[1:ends[0]] + [f".include {cells}"]
+
+
+def deck(run_deck, values):
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in sorted(values.items()))
+    return "\n".join(["banks alone: coarse and fine banks at the macro's operating point"]
+                     + header(run_deck)
+                     + [f".param {parameters}",
+                        f".include {ROOT / 'benches/banks_alone.spice'}",
+                        f".include {ROOT / 'benches/banks_alone_run.spice'}",
+                        ".end", ""])
+
+
+def run(folder):
+    """Run the banks alone for the deck's run in folder; returns the folder of their files."""
+    folder = Path(folder)
+    work = folder / FOLDER
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (work / "alone.sp").write_text(deck(folder / "run.sp", operating_point(folder / "model_op")))
+    with open(work / "alone.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "alone.log").read_text()
+    if result.returncode != 0 or "banks_alone_done = 1" not in text or re.search(r"^Error", text, re.M):
+        raise ModelError(f"the banks alone did not run, see {work / 'alone.log'}")
+    return work

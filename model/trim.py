@@ -1,0 +1,155 @@
+"""Trim residual of the controller's bench driven by the model's running-carrier table.
+
+Run as `python3 -m model.trim [FOLDER]` after benches/trim.spice; FOLDER defaults to $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import envelope
+from meas.spicedata import DataError, read_tran
+
+from . import alone, blocks, tank
+from .resonator import ModelError
+from .tank import REFERENCE
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_HZ = 2.0e9
+ERRORS_PPM = "-1000:1000:100"
+SETTLE = 10e-9  # the kick's own transient
+BANDS, COARSE_CODES, FINE_CODES = 5, 17, 129
+
+NUMBER = r"([-+]?\d+(?:\.\d+)?)"
+CASE = re.compile(rf"^case (\S+) error_ppm={NUMBER} band=(\d+) coarse=(\d+) fine=(\d+) count_error_ppm={NUMBER} "
+                  rf"step={NUMBER} busy=(\d) done=(\d) fail=(\d) result=(pass|fail)$")
+
+
+class TrimError(Exception):
+    pass
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# RUNNING CARRIER
+
+def running_carrier(path):
+    """Mean frequency and mean peak swing of the tank after the kick's transient."""
+    time, (tank,) = read_tran(path, 1)
+    if time[-1] < SETTLE + 9e-9:
+        raise DataError(f"{path}: run ends at {time[-1]:g} s, too short to measure")
+    frequency = envelope.frequency(time, tank, SETTLE, time[-1])
+    peaks_t, peaks_v = envelope.envelope(time, tank)
+    swing = peaks_v[peaks_t >= SETTLE]
+    if len(swing) < 20:
+        raise DataError(f"{path}: {len(swing)} half cycles after {SETTLE:g} s")
+    return frequency, float(np.mean(swing))
+
+
+# TABLE FOR THE CONTROLLER'S BENCH
+
+def write_table(path, table, title):
+    table = np.asarray(table, dtype=float)
+    if table.shape != (BANDS, COARSE_CODES, FINE_CODES) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise TrimError(f"table of shape {table.shape} is not a carrier at every code")
+    lines = [f"# {title}", "# band coarse fine hz"]
+    lines += [f"{band} {coarse} {fine} {hz:.3f}" for (band, coarse, fine), hz in np.ndenumerate(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def reach_ppm(table):
+    """Resonator errors that bring the lightest and the heaviest code to the target."""
+    table = np.asarray(table, dtype=float)
+    return (TARGET_HZ / table.max() - 1) * 1e6, (TARGET_HZ / table.min() - 1) * 1e6
+
+
+# CONTROLLER'S BENCH OUTPUT
+
+def parse_cases(text, label):
+    """Each trim of the sweep as a dict; the summary line must agree with the cases."""
+    cases = []
+    summary = None
+    for line in text.splitlines():
+        if line.startswith(f"case {label}/thermometer_outputs "):
+            if "result=pass" not in line:
+                raise TrimError(f"outputs not thermometer codes: {line}")
+            continue
+        if line.startswith("case "):
+            match = CASE.match(line)
+            if not match:
+                raise TrimError(f"unreadable line: {line}")
+            name, error, band, coarse, fine, residual, step, busy, done, fail, result = match.groups()
+            cases.append({"name": name, "error_ppm": float(error), "codes": (int(band), int(coarse), int(fine)),
+                          "residual_ppm": float(residual), "step": float(step), "done": done == "1",
+                          "fail": fail == "1", "pass": result == "pass"})
+        elif line.startswith(f"summary {label} "):
+            summary = line
+    if summary is None:
+        raise TrimError("the controller's bench printed no summary")
+    if summary != f"summary {label} cases={len(cases) + 1} failures={sum(not case['pass'] for case in cases)}":
+        raise TrimError(f"summary '{summary}' disagrees with {len(cases)} cases read")
+    if not cases:
+        raise TrimError("no trims in the controller's bench output")
+    return cases
+
+
+def run_controller(folder, table_path, label, errors=ERRORS_PPM):
+    build = subprocess.run(["bash", str(ROOT / "benches/rtl/build_bench.sh"), str(folder / "rtl")],
+                           cwd=ROOT, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise TrimError(f"controller bench build failed: {build.stderr.strip()}")
+    binary = build.stdout.strip().splitlines()[-1]
+    run = subprocess.run([binary, "--table", str(table_path), "--label", label, "--cases", "sweep",
+                          "--errors", errors], capture_output=True, text=True)
+    (folder / "controller.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise TrimError(f"controller bench exited with {run.returncode}: {run.stderr.strip()}")
+    return parse_cases(run.stdout, label)
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    if not folder.is_dir():
+        raise TrimError(f"no run folder '{folder}'")
+
+    model = blocks.from_folder(folder, banks=alone.run(folder))
+    f_ac_mid = model.carrier(*REFERENCE)
+    f_run_mid, swing_mid = running_carrier(folder / "trim_wave")
+    k = tank.shift_coefficient(f_ac_mid, f_run_mid, swing_mid)
+    table = model.running_table(f_run_mid, swing_mid, k)
+    table_path = folder / "trim_table.txt"
+    write_table(table_path, table, f"running carrier of the {corner} corner from the model, zero resonator error")
+
+    emit("running_carrier_mhz", f_run_mid / 1e6)
+    emit("swing_v", swing_mid)
+    emit("shift_ppm", (f_run_mid / f_ac_mid - 1) * 1e6)
+    emit("shift_coefficient_ppm_per_v2", k)
+    low, high = reach_ppm(table)
+    emit("table_reach_low_ppm", low)
+    emit("table_reach_high_ppm", high)
+
+    cases = run_controller(folder, table_path, corner)
+    for case in cases:
+        emit("residual_ppm", case["residual_ppm"])
+    trimmed = [case["error_ppm"] for case in cases if case["done"] and not case["fail"]
+               and abs(case["residual_ppm"]) <= 3]
+    emit("trims_failed", sum(1 for case in cases if case["fail"]))
+    if trimmed:
+        emit("window_low_ppm", min(trimmed))
+        emit("window_high_ppm", max(trimmed))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (DataError, ModelError, TrimError, envelope.EnvelopeError, OSError) as error:
+        print(f"model.trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from meas.spicedata import DataError
+from model import trim
+
+LINE = ("case typical/error{err} error_ppm={err} band=2 coarse=7 fine=88 count_error_ppm={res} step=1.98 "
+        "busy=0 done=1 fail={fail} result={result}")
+
+
+def bench_output(cases, label="typical"):
+    lines = [LINE.format(**case) for case in cases]
+    lines.append(f"case {label}/thermometer_outputs busy=0 done=1 fail=0 result=pass")
+    failures = sum(case["result"] == "fail" for case in cases)
+    lines.append(f"summary {label} cases={len(cases) + 1} failures={failures}")
+    return "\n".join(lines) + "\n"
+
+
+def test_cases_are_read_with_their_residuals_in_order():
+    text = bench_output([{"err": "-100.0", "res": "+0.44", "fail": 0, "result": "pass"},
+                         {"err": "+100.0", "res": "-1.71", "fail": 0, "result": "pass"}])
+    cases = trim.parse_cases(text, "typical")
+    assert [case["residual_ppm"] for case in cases] == [0.44, -1.71]
+    assert [case["error_ppm"] for case in cases] == [-100.0, 100.0]
+    assert cases[1]["codes"] == (2, 7, 88)
+
+
+def test_a_fail_flag_and_a_failed_case_are_kept():
+    text = bench_output([{"err": "+4000.0", "res": "+250.00", "fail": 1, "result": "fail"}])
+    (case,) = trim.parse_cases(text, "typical")
+    assert case["fail"] and not case["pass"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    bench_output([{"err": "+0.0", "res": "+0.10", "fail": 0, "result": "pass"}]).replace("summary", "summery"),
+    bench_output([{"err": "+0.0", "res": "x", "fail": 0, "result": "pass"}]),
+    bench_output([{"err": "+0.0", "res": "+0.1", "fail": 0, "result": "pass"}]).replace("cases=2", "cases=3"),
+    bench_output([]),
+])
+def test_garbled_or_empty_output_fails(text):
+    with pytest.raises(trim.TrimError):
+        trim.parse_cases(text, "typical")
+
+
+def test_running_carrier_of_a_known_sine(tmp_path):
+    time = np.linspace(0, 20e-9, 10001)
+    tank = 0.49 * np.sin(2 * np.pi * 1.999e9 * time)
+    np.savetxt(tmp_path / "trim_wave", np.column_stack([time, tank]))
+    frequency, swing = trim.running_carrier(tmp_path / "trim_wave")
+    assert frequency == pytest.approx(1.999e9, rel=2e-6)
+    assert swing == pytest.approx(0.49, rel=0.01)
+
+
+def test_missing_or_short_wave_fails(tmp_path):
+    with pytest.raises(DataError):
+        trim.running_carrier(tmp_path / "trim_wave")
+    time = np.arange(0, 12e-9, 2e-12)
+    np.savetxt(tmp_path / "trim_wave", np.column_stack([time, np.sin(2 * np.pi * 2e9 * time)]))
+    with pytest.raises(DataError):
+        trim.running_carrier(tmp_path / "trim_wave")
+
+
+def test_table_round_trip_and_reach(tmp_path):
+    table = np.full((5, 17, 129), 2.0e9)
+    table[0, 0, 0] = 2.004e9
+    table[4, 16, 128] = 1.996e9
+    trim.write_table(tmp_path / "t.txt", table, "test")
+    rows = np.loadtxt(tmp_path / "t.txt")
+    assert rows.shape == (5 * 17 * 129, 4)
+    assert rows[0].tolist() == [0, 0, 0, 2.004e9]
+    low, high = trim.reach_ppm(table)
+    assert low == pytest.approx(-1996.0, abs=0.1)
+    assert high == pytest.approx(2004.0, abs=0.1)
+
+
+def test_table_with_a_bad_entry_is_refused(tmp_path):
+    table = np.full((5, 17, 129), 2.0e9)
+    table[1, 2, 3] = np.nan
+    with pytest.raises(trim.TrimError):
+        trim.write_table(tmp_path / "t.txt", table, "test")
+    with pytest.raises(trim.TrimError):
+        trim.write_table(tmp_path / "t.txt", table[:, :, :128], "test")

@@ -70,26 +70,28 @@ each code over its AC carrier at mid code, times the ratio of the shifts at the 
 
 ## Block runs
 
-`benches/model_blocks.spice` (written by `tools/gen_harness.py`) puts the coarse bank and the
-fine bank beside the macro, each on its own and driven differentially through 50 ohm from
-sources set to the macro's own tank common mode, vbank and supply from an op of the macro in the
-same run. It includes `benches/model_blocks_run.spice`, whose .control section runs the block
-analyses. ngspice runs every .control section in deck order, so a deck that includes it ahead
-of its own .control gets the block runs first, without copying them. A deck that sets the
-variable model_full in a .control section before the include also gets the macro's AC at every
-coarse code in the same analyses.
+The macro's side of the block runs is `benches/model_macro.spice`, which the model's decks
+include ahead of their own .control: an op, whose vbank, supply and tank nodes it prints into
+model_op, and one AC of the macro with its resonator at the reference code (model_chip).
 
-There are 22 analyses: one op, then 21 ACs, each with both banks at a new code. Every analysis
-repeats the set-up of the whole circuit, and the banks beside the macro make each one costlier,
-so the banks and the macro share every analysis.
+The banks alone are a circuit of their own. With the fine bank beside the macro every AC of the
+macro took about 30 s instead of 3.5 s, since ngspice's set-up before each analysis grows as the
+circuit's transistors times its nodes. `model.alone` therefore writes a second deck after the
+deck's run: the run's own models, corner, seed and cells (its run.sp up to the cells include),
+`benches/banks_alone.spice` (written by `tools/gen_harness.py`) with its sources at the macro's
+operating point from model_op, and the 21 ACs of `benches/banks_alone_run.spice`, each with both
+banks at a new code. It runs in the folder banks_alone of the run, with the start-up lines that
+the kit's models need and one thread. A mismatch sample or a planted fault reaches the banks as
+it reaches the macro, since both take the same netlist and seed.
 
 | File | Run | Vectors (frequency, re, im each) |
 |---|---|---|
+| model_op | macro op | v(xdut.vbank), v(vdd), v(res_p), v(res_n), printed as name = value |
 | model_chip | macro at band 2, coarse 8, fine 64, 161 points | v(res_p,res_n), i(v.xres.vterm) |
-| model_coarse_code0 .. 16 | coarse bank at band 2 | v(alone_coarse_p,alone_coarse_n), i(valone_coarse_p), i(valone_coarse_n) |
-| model_coarse_band0 .. 4 | coarse bank at coarse 8 | the same |
-| model_fine_code0, 16, .. 128 | fine bank | v(alone_fine_p,alone_fine_n), i(valone_fine_p), i(valone_fine_n) |
-| model_full_0 .. 16 | macro at band 2, fine 64, with model_full | as model_chip |
+| banks_alone/model_coarse_code0 .. 16 | coarse bank at band 2 | v(alone_coarse_p,alone_coarse_n), i(valone_coarse_p), i(valone_coarse_n) |
+| banks_alone/model_coarse_band0 .. 4 | coarse bank at coarse 8 | the same |
+| banks_alone/model_fine_code0, 16, .. 128 | fine bank | v(alone_fine_p,alone_fine_n), i(valone_fine_p), i(valone_fine_n) |
+| model_full_0 .. 16 | macro at band 2, fine 64 (model_check) | as model_chip |
 
 A bank's admittance is -(i(valone_p) - i(valone_n)) / 2 / v(p,n), since a source's current flows
 into its positive node.
@@ -121,10 +123,7 @@ running macro, so the running offsets at the end codes differ from the AC offset
 running macro. The comparison with the running macro at coarse 0, 8 and 16 decides which is
 right.
 
-Each analysis of the macro with both banks beside it took about 32 s of CPU with two or three
-other runs sharing the machine, so model_check costs about 12 CPU-minutes a corner. The fine
-bank on its own is the cause. In scratch runs of model_check's deck at typical on 195ed38
-(ngspice alone, one thread, `rusage` after each analysis, the machine shared as above), each
-AC after the first took about 3.5 s with neither bank beside the macro, 3.8 s with the coarse
-bank, 27 s with the fine bank and 30 s with both, while the first op took 1.5 to 3.1 s in every
-case. A deck that includes the block runs also carries both banks through its own analyses.
+The first version carried both banks beside the macro through every analysis and cost about 12
+CPU-minutes a corner (signoff sim on 195ed38). With the banks alone in their own run, model_check
+took 2.3 CPU-minutes at typical (signoff sim on the commit that split them), with the same
+figures to within 0.001 ppm.
