@@ -4,13 +4,12 @@ Run as `python3 -m meas.isel [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR. Figures
 `name = value`, and a missing or unreadable file is an error.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import carrier
+from . import carrier, cli
 from .spicedata import DataError, tank_admittance
 
 ISEL_CODES = 8
@@ -80,16 +79,7 @@ def main(argv):
     if len(argv) > 2:
         print("usage: python3 -m meas.isel [FOLDER]", file=sys.stderr)
         return 2
-    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no folder and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        isel(folder)
-    except (DataError, carrier.CarrierError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return cli.run_folder(isel, argv[1] if len(argv) == 2 else None, (DataError, carrier.CarrierError))
 
 
 if __name__ == "__main__":

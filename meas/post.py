@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import carrier, clock, envelope, fine
+from . import carrier, cli, clock, envelope, fine
 from .spicedata import DataError, read_tran, tank_admittance
 
 BAND_CODES = 5
@@ -257,19 +257,8 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m meas.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no folder and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]](Path(folder))
-    except (DataError, carrier.CarrierError, envelope.EnvelopeError, clock.ClockError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return cli.main(argv, BENCHES, (DataError, carrier.CarrierError, envelope.EnvelopeError, clock.ClockError),
+                    "meas.post")
 
 
 if __name__ == "__main__":

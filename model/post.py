@@ -3,13 +3,11 @@
 Run as `python3 -m model.post BENCH [FOLDER]`; FOLDER defaults to $SIGNOFF_DIR.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from meas import carrier
+from meas import carrier, cli
 from meas.post import carrier_of, emit
 from meas.spicedata import DataError
 
@@ -44,19 +42,7 @@ BENCHES = {"model_check": model_check}
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
-        print(f"usage: python3 -m model.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
-        return 2
-    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("error: no folder and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-    try:
-        BENCHES[argv[1]](Path(folder))
-    except (DataError, carrier.CarrierError, ModelError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return cli.main(argv, BENCHES, (DataError, carrier.CarrierError, ModelError), "model.post")
 
 
 if __name__ == "__main__":

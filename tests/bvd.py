@@ -32,3 +32,19 @@ def parallel_frequency(c_chip, cm=CM, ce=CE, fm=FM):
     # Guillot, equation 7, with Cp = Ce + Cchip
     cp = ce + c_chip
     return fm * np.sqrt((cp + cm) / cp)
+
+
+def exact_root(capacitance, conductance):
+    """Rising zero of Im(Y) near fp of a BVD tank with a chip side, by bisection."""
+    def imag(f):
+        return (resonator(np.array([f])) + chip(np.array([f]), capacitance, conductance)).imag[0]
+
+    low, high = parallel_frequency(capacitance) - 2e6, parallel_frequency(capacitance) + 2e6
+    assert imag(low) < 0 < imag(high)
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if imag(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)

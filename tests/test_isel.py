@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import bvd
 from bvd import chip, parallel_frequency, resonator, write_ac
 from meas import isel
 from printed import figures
@@ -23,17 +24,7 @@ def write_tank(path, frequency, g):
 
 
 def exact_root(g):
-    def imag(f):
-        return (resonator(np.array([f])) + chip(np.array([f]), CHIP_C, g)).imag[0]
-
-    low, high = parallel_frequency(CHIP_C) - 2e6, parallel_frequency(CHIP_C) + 2e6
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        if imag(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return bvd.exact_root(CHIP_C, g)
 
 
 def settings_folder(folder, branch=lambda code: 125e-6 * (code + 1)):

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import bvd
 from bvd import chip, parallel_frequency, resonator, write_ac
 from meas import post
 from meas.spicedata import DataError
@@ -20,18 +21,7 @@ def write_tank(path, frequency, capacitance, conductance=G_CHIP):
 
 
 def exact_root(capacitance, conductance=G_CHIP):
-    def imag(f):
-        return (resonator(np.array([f])) + chip(np.array([f]), capacitance, conductance)).imag[0]
-
-    low, high = parallel_frequency(capacitance) - 2e6, parallel_frequency(capacitance) + 2e6
-    assert imag(low) < 0 < imag(high)
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        if imag(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return bvd.exact_root(capacitance, conductance)
 
 
 def window(centre, below=1.5e6, above=0.5e6, points=201):
