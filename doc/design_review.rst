@@ -39,7 +39,8 @@ Found by hand calculation against the plan, with no simulation.
        reach for a resonator error of 1000 ppm.
      - high
      - The trim row is absolute. Band units of about 1000 ppm (second review, 12) add the reach.
-     - ``trim_residual`` (model, not built yet).
+     - ``trim_residual`` (trim bench: the model's running-carrier table through the
+       controller's bench at every corner, -1000 to +1000 ppm).
    * - 4
      - fail was raised when the coarse search ended on code 0 or 16, which the fine bank still
        trims.
@@ -116,7 +117,7 @@ simulating the first core, bias and dividers with stand-in banks.
      - high
      - Four band units of about 1000 ppm, searched before the coarse code.
      - ``band_step`` (tank_extra, 1042 to 1146 ppm over the three corners, run M).
-       ``trim_residual`` (not built yet).
+       ``trim_residual`` (trim bench at every corner).
    * - 13
      - The system bench borrowed typical's swing at every corner.
      - medium
@@ -297,14 +298,16 @@ whole specification is built.
      - high
      - The trim bench takes the running carrier at mid code from its own short transient and
        adds the model's offsets. Reach is counted at the band in use.
-     - ``trim_residual`` (not built yet).
+     - ``trim_residual`` (trim bench: 20 ns of the macro from the corner's steady record, the
+       model's table through the controller's bench), doc/datasheet.md (window).
    * - 36
      - A phase-noise swing from the core current and the resonator alone reads 8 to 13 dB
        optimistic, and an impedance from the small-signal admittance about 25 dB more.
      - high
      - Swing from the corner's steady record, impedance from the susceptance slope with the
        real part at zero, tested on an LC tank.
-     - ``phase_noise`` (not built yet).
+     - ``phase_noise`` (phase_noise bench at every corner), tests/test_phase_noise.py (LC tank,
+       resistor hand value).
    * - 37
      - The run-cost plan could not reach its target: bias_start already had no resonator, and
        the fine benches' 2285 analyses cost 133 to 190 CPU-minutes whatever else changed.
@@ -318,7 +321,8 @@ whole specification is built.
      - medium
      - The model is an abstraction checked against the full AC, with the large-signal shift as
        a function of swing.
-     - ``model_agreement`` (not built yet).
+     - ``model_agreement`` (model_check: units from the banks alone, carrier from equation 7,
+       against the macro's AC at every coarse code), doc/model.md, doc/running_carrier.md.
    * - 39
      - An oscillator that never starts leaves busy high with neither done nor fail, and a
        code_load pulse shorter than a ref_clk period shows the fused codes only for the pulse.
@@ -406,3 +410,26 @@ against the counts that one window can give.
      - ``rtl_bench``: fine end codes 3.1 to 3.9 ppm off at a 2.5 ppm step, and a mid code 3.2
        ppm off at a 6.4 ppm step; tests/test_trim_search.py shows the old rule passing a part
        3.6 ppm off. doc/failures/trim_fail_rule.md.
+
+Model
+-----
+
+Found while building the model's benches, by timing their runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The banks on their own beside the macro made every analysis of the macro about eight
+       times slower (30 s against 3.5 s), so model_check cost about 12 CPU-minutes a corner and
+       the trim bench's transient carried both banks through every time point.
+     - medium
+     - The banks alone run as a circuit of their own after the deck, with the deck's models,
+       corner, seed and cells at the macro's operating point.
+     - README budget table, doc/failures/model_block_runs.md, tests/test_model_alone.py.

@@ -26,7 +26,7 @@ BANDS, COARSE_CODES, FINE_CODES = 5, 17, 129
 
 NUMBER = r"([-+]?\d+(?:\.\d+)?)"
 CASE = re.compile(rf"^case (\S+) error_ppm={NUMBER} band=(\d+) coarse=(\d+) fine=(\d+) count_error_ppm={NUMBER} "
-                  rf"step={NUMBER} busy=(\d) done=(\d) fail=(\d) result=(pass|fail)$")
+                  rf"step={NUMBER} busy=(\d) done=(\d) fail=(\d) result=(pass|fail)(?: reason=\"[^\"]*\")?$")
 
 
 class TrimError(Exception):
@@ -99,6 +99,22 @@ def parse_cases(text, label):
     return cases
 
 
+def trimmed_window(cases, limit=3.0):
+    """Resonator errors about zero over which every trim ends done, without fail and within limit,
+    or None where the error nearest zero does not."""
+    ordered = sorted(cases, key=lambda case: case["error_ppm"])
+    good = [case["done"] and not case["fail"] and abs(case["residual_ppm"]) <= limit for case in ordered]
+    centre = min(range(len(ordered)), key=lambda index: abs(ordered[index]["error_ppm"]))
+    if not good[centre]:
+        return None
+    low = high = centre
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < len(ordered) - 1 and good[high + 1]:
+        high += 1
+    return ordered[low]["error_ppm"], ordered[high]["error_ppm"]
+
+
 def run_controller(folder, table_path, label, errors=ERRORS_PPM):
     build = subprocess.run(["bash", str(ROOT / "benches/rtl/build_bench.sh"), str(folder / "rtl")],
                            cwd=ROOT, capture_output=True, text=True)
@@ -138,12 +154,11 @@ def main(argv):
     cases = run_controller(folder, table_path, corner)
     for case in cases:
         emit("residual_ppm", case["residual_ppm"])
-    trimmed = [case["error_ppm"] for case in cases if case["done"] and not case["fail"]
-               and abs(case["residual_ppm"]) <= 3]
     emit("trims_failed", sum(1 for case in cases if case["fail"]))
-    if trimmed:
-        emit("window_low_ppm", min(trimmed))
-        emit("window_high_ppm", max(trimmed))
+    window = trimmed_window(cases)
+    if window:
+        emit("window_low_ppm", window[0])
+        emit("window_high_ppm", window[1])
     return 0
 
 

@@ -27,8 +27,10 @@ def test_cases_are_read_with_their_residuals_in_order():
 
 def test_a_fail_flag_and_a_failed_case_are_kept():
     text = bench_output([{"err": "+4000.0", "res": "+250.00", "fail": 1, "result": "fail"}])
+    text = text.replace("result=fail\n", 'result=fail reason="fail asserted; residual 250.00 counts"\n')
     (case,) = trim.parse_cases(text, "typical")
     assert case["fail"] and not case["pass"]
+    assert case["residual_ppm"] == 250.0
 
 
 @pytest.mark.parametrize("text", [
@@ -81,3 +83,19 @@ def test_table_with_a_bad_entry_is_refused(tmp_path):
         trim.write_table(tmp_path / "t.txt", table, "test")
     with pytest.raises(trim.TrimError):
         trim.write_table(tmp_path / "t.txt", table[:, :, :128], "test")
+
+
+def case(error, residual, fail=False):
+    return {"error_ppm": error, "residual_ppm": residual, "done": True, "fail": fail}
+
+
+def test_window_stops_at_the_first_miss_on_either_side():
+    cases = [case(-300, 0.5), case(-200, 92.5, True), case(-100, 1.2), case(0, -0.4), case(100, 2.9),
+             case(200, 3.4), case(300, 0.1)]
+    assert trim.trimmed_window(cases) == (-100, 100)
+    assert trim.trimmed_window(list(reversed(cases))) == (-100, 100)
+
+
+def test_window_of_a_clean_sweep_and_of_a_missed_centre():
+    assert trim.trimmed_window([case(e, 0.5) for e in (-200, -100, 0, 100, 200)]) == (-200, 200)
+    assert trim.trimmed_window([case(-100, 0.5), case(0, 5.0), case(100, 0.5)]) is None

@@ -168,6 +168,49 @@ synchroniser, the flag's clear or the count read after the synchronised done fla
 is repaired after the tree with the SDC read again. The prescaler's first stage, clock-to-Q, its
 feedback inverter and setup in 2 ns at the slow corner with the derate, keeps 0.46 ns of slack (run K, the flow's report of that path).
 
+## Model
+
+The Python model (`model/`, doc/model.md) is the view that the specification judges for the
+trim over the whole resonator range and for phase noise, and it gives the datasheet's carrier
+against code, bank linearity and start-up. It splits the tank as the Guillot paper does: the
+resonator's BVD model, read from `benches/resonator.spice`, on one side, and on the other the
+chip side at band 2, coarse 8, fine 64 as a capacitance and a conductance with their slopes, plus
+each band, coarse and fine unit as a capacitance and a conductance at the carrier. The carrier is
+equation 7 of the paper, iterated for the chip side's slope, with a first-order term for the
+losses. Nothing is fitted to the figure it is checked against.
+
+Its parameters come from block runs made by each of its benches at the corner being judged. The
+deck runs an op and one AC of the macro with its resonator (`benches/model_macro.spice`), and the
+post then runs the coarse and fine banks alone as a circuit of their own, at the macro's tank
+common mode, vbank and supply, with the deck's own models, corner, seed and cells
+(`model/alone.py`). With the fine bank beside the macro every analysis of the macro cost about 30
+s instead of 3.5 s, which is why the banks run apart.
+
+| Bench | What runs | Row |
+|---|---|---|
+| model_check | block runs, and the macro's AC at every coarse code (1 op and 18 ACs of the macro, 21 ACs of the banks alone) | model_agreement: the model's offset against coarse code less the macro's, within 10 ppm |
+| trim | block runs, a 20 ns transient of the macro at mid code from the corner's recorded steady state, then the controller's Verilator bench on the model's running-carrier table for errors of -1000 to +1000 ppm in 100 ppm steps | trim_residual: each trim's final error against 2 GHz, within 3 ppm |
+| phase_noise | an AC of the macro with its resonator around the carrier and a .noise of the tank without KLU, then Leeson's form with the recorded steady swing | phase_noise (at most -118 dBc/Hz at 100 kHz), phase_noise_stretch (-126) |
+
+The trim bench judges an absolute row, so its table is the carrier that the count sees: the
+running carrier measured at mid code, times the model's AC carrier at each code over its AC
+carrier at mid code, corrected for the large-signal shift at each code's swing. The shift is
+-k A^2 for a peak differential swing A, with k taken at each corner from the measured running
+carrier and the model's AC carrier at mid code. The swing goes as the inverse of the tank's loss
+conductance. The controller's bench (`benches/rtl/trim_bench.cpp`) then trims each resonator
+error and reports the final count, one count being 1 ppm.
+
+The phase noise is an estimate from .noise at the operating point, since ngspice has no periodic
+noise analysis: the noise current across the tank at the carrier (chip side and the resonator's
+own 4kT Re{Y}), into the impedance at the offset from the susceptance slope with the real part at
+zero, over the recorded steady swing. It holds the thermal noise at the carrier only. Flicker
+noise upconverted through the carrier's sensitivity to the core current is not included.
+
+The planted fault that moves a figure of the model is `tests/faults/coarse_unit_wide.patch`:
+coarse unit 8 drawn at twice its side, so the step from coarse 8 to 9 is about four coarse steps,
+wider than the fine span, and the trims whose target falls in the gap end off target. It must
+fail trim_residual at every corner.
+
 ## Fine bank layout
 
 `layout/fine_bank.tcl` draws the fine bank in Magic with the kit's own cells: each capacitor is
@@ -358,8 +401,8 @@ exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest 
 slow_cold, and down to 35 mV at each crossing.
 
 The pending list (`signoff/pending`) gives the reason for each open row, and also lists the
-parts that are not built yet: the Python model and its planted fault, and the drawn fine bank in
-the macro's fine rows, which stay on the schematic (see Fine bank layout).
+part that is not built yet: the drawn fine bank in the macro's fine rows, which stay on the
+schematic (see Fine bank layout).
 
 ## Run times
 
@@ -391,16 +434,28 @@ signoff's own check times and `time`.
 | system | whole macro, 100 carrier cycles at 2 ps | 25,000 points | 3 corners | 6.1 at typical | Q |
 | bias_start | one copy for each ramp, 1 us and 1 ms | about 900 + 1080 points | 6 (3 corners, 3 fault reruns) | 0.4 | B |
 | startup | whole macro, 400 ns at 15 ps | 30,000 to 47,600 points | 3 corners | 8.9 to 22 | S |
-| rtl_bench | Verilator, 152 cases on 4 tables, two processes | each trim 20 windows of 320,000 ref_clk cycles | 2 (once, one fault rerun) | 6.3 | L |
+| rtl_bench | Verilator, 284 cases on 7 tables, three processes | each trim 20 windows of 320,000 ref_clk cycles | 2 (once, one fault rerun) | 23 | Y |
 | rtl_reset | Icarus, reset of trim_ctrl | a few hundred cycles | 1 | under 0.1 | L |
 | flow | stock OpenROAD flow on two cores | synthesis to routed layout | 1 | 25.5 (15.4 minutes of wall time alone) | L |
 | make layout | Magic draws and extracts the fine bank and its unit, flattened | once before signoff | 1 (and once in the layout fault's copy) | 0.15 | P |
 | fine_span_mid | macro at coarse 8 with the extracted bank, fine 0 and 128 | 1 op, 3 AC | 3 corners | 0.6 | P |
 | layout_checks | netgen on the bank and the unit, Magic's full DRC of the bank | one match, one rule check | 1 | 1.5 | P |
 | fine_bank drawn checks | signoff's DRC, LVS and pex of the bank and the unit | | 1 | about 1 | P |
+| model_check | macro at every coarse code, then the banks alone | 1 op, 18 AC; 21 AC of the banks alone | 3 corners | 2.3 to 2.8 | X |
+| trim | macro from the steady record, banks alone, then the controller's bench at 21 errors | 10,000 points at 2 ps; 21 AC; 21 trims | 6 (3 corners, 3 fault reruns) | 10.8 to 11.5 | X |
+| phase_noise | macro at mid code with its resonator | 2 AC, 2 noise | 3 corners | 0.4 | X |
 
-That is about 170 to 190 CPU-minutes with the controller's benches and flow, against 547 in
-run G. Run K, with every run sharing the machine, took 143 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
+Run X is signoff sim of model_check, trim and phase_noise on the tree of commit 399d6f8 with up
+to five other runs sharing the machine, timed by `/usr/bin/time` (trim at typical with a 24 ns
+transient, slow_cold and fast_hot with the committed 20 ns). The banks alone take about 40 s of a
+run, the Verilator build about 1 minute and the 21 trims about 2 minutes of the trim bench's
+CPU, the rest is the transient. Run Y is `benches/rtl/run_bench.sh` alone on 67b42ad (22.9
+CPU-minutes, 9.9 minutes of wall time) and signoff sim of rtl_bench and flow together on the same
+commit (63 CPU-minutes, 21.5 minutes of wall time). The three mismatch tables, swept in 50 ppm
+steps, take 123 of rtl_bench's 284 cases and most of its time.
+
+That is about 270 CPU-minutes with the model's benches and the controller's, against 547 in
+run G and the 220 at which CI would land within 120 minutes on two cores. Run K, with every run sharing the machine, took 143 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
 (ec8d231 against 819bf53, three runs each in turn): medians of 56 s and 367 s of CPU, a ratio
 of 0.165.
 
@@ -455,12 +510,14 @@ row asks for them, and holds each figure to its limit. Its last line is the verd
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, with its reason, and CI prints that list after the run.
 
-The measurements that the benches' post-processing uses (`meas/`) are project code with their
-own tests in `tests/`. The planted circuit faults are `tests/faults/dac_legs_swapped.patch`,
+The measurements that the benches' post-processing uses (`meas/`) and the model (`model/`) are
+project code with their own tests in `tests/`. The planted circuit faults are `tests/faults/dac_legs_swapped.patch`,
 which must fail gm_ratio on tank_ac, and `tests/faults/no_startup_injector.patch`, which must
 fail bias_startup. The second fails it at typical and slow_cold, where the loop stays off on
 both ramps. At fast_hot leakage starts the loop without the injector in 10.3 us on the 1 us
 ramp, inside the limit, on the old bench as on the present one (doc/bias_startup.md).
+The planted fault that moves a figure of the model is `tests/faults/coarse_unit_wide.patch`,
+coarse unit 8 at twice its side, which must fail trim_residual at every corner.
 The planted logic fault is `tests/faults/coarse_keeps_last.patch`: the coarse search keeps the
 last code it measured instead of the nearer of the two neighbours, which must fail rtl_bench.
 The planted layout fault, in `signoff/fine_bank.toml`, is `tests/faults/m3_island_small.patch`:
@@ -478,6 +535,9 @@ checks cannot serve this bank and are tool items on the pending list (see Fine b
 
 - `doc/datasheet.md` is the macro's datasheet: pins, operating conditions, electrical
   characteristics over the corners, the isel settings, the trim procedure and the plots.
+- `doc/model.md` describes the model, its block runs and its interface.
+- `doc/running_carrier.md` gives the running macro's carrier at coarse 0, 8 and 16 at each
+  corner, against the model's offsets (`make running`).
 - `doc/design_review.rst` holds the findings of the plan's reviews and what covers each.
 - `doc/failures/` has a note for each design failure met, with its cause and fix.
 - `doc/attempts/` records each attempt at a limit that is still missed.
