@@ -3,9 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 LAYOUT := build/layout
 DATASHEET_RUNS ?= build/signoff/trimclock/spec
+WINDOW_RUNS ?= build/signoff/trimclock/spec/trim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup isel crossings datasheet harness clean
+.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup isel crossings datasheet window harness clean
 
 test: pytest signoff
 
@@ -63,6 +64,10 @@ datasheet:
 crossings:
 	signoff sim benches/crossings.toml tank_ac tank_extra fine_mid pushing bias_start divider --samples 0 \
 		--corner fast_hot_low,slow_cold_low_rc,fast_hot_high_rc
+
+# The trimmable resonator window at each corner from the trim bench's tables in WINDOW_RUNS
+window:
+	$(PYTHON) tools/trim_window.py $(WINDOW_RUNS)
 
 harness:
 	$(PYTHON) tools/gen_harness.py

@@ -329,8 +329,11 @@ K's (`.ci/run` on 5c613aa, before the layout) to the printed digit.
 | divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | M | met |
 | swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | M | met |
 | amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | M | met |
-| trim_residual, phase_noise, model_agreement | | not built | | | | pending |
-| rtl_bench | 0 failures | 0 of 152 cases and the prescaler | | | M | met |
+| model_agreement | -10 to 10 ppm | -0.040 to 0.048 | -0.053 to 0.070 | -0.047 to 0.043 | X | met, model and schematic |
+| trim_residual | -3 to 3 ppm | -0.89 to 1.55 | -0.89 to 1.45 | -0.47 to 1.61 | X | met, model with the controller's bench |
+| phase_noise | at most -118 dBc/Hz | -125.14 | -126.34 | -123.33 | X | met, model estimate |
+| phase_noise_stretch | at most -126 dBc/Hz | -125.14 | -126.34 | -123.33 | X | stretch, missed at typical and fast_hot |
+| rtl_bench | 0 failures | 0 of 284 cases and the prescaler | | | Y | met |
 | rtl_reset | 0 unknown outputs | 0 | | | M | met |
 | flow_violations | 0 | 0 | | | M | met |
 | flow_setup | at least 0 ns | 0.461 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | M | met |
