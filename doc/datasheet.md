@@ -93,10 +93,11 @@ typical. Where a corner gives a range over codes, the range is shown. isel is 5 
 | Steady tank swing | peak differential, mid code | 0.408 | 0.493 | 0.595 | V | schematic, steady |
 | Divider swing margin | steady swing on a node over the least swing that divides by 4 | 7.04 | 7.04 | 8.50 | | schematic, M |
 | Amplitude drift | over 100 carrier cycles | 0.20 | 0.56 | 0.84 | % | schematic, M |
-| Trim residual | resonator errors of -1000 to +1000 ppm | not yet measured | | | ppm | model |
-| Phase noise at 100 kHz | estimate, spec at most -118 | not yet measured | | | dBc/Hz | model |
-| Model agreement, offset against coarse code | spec within 10 | not yet measured | | | ppm | model and schematic |
-| Carrier against code from the model | | not yet measured | | | MHz | model |
+| Trim residual | resonator errors of -1000 to +1000 ppm in 100 ppm steps, spec within 3 | -0.89 | -0.89 to 1.55 | 1.61 | ppm | model with the controller's bench, X |
+| Phase noise at 100 kHz | estimate, spec at most -118 | -126.34 | -125.14 | -123.33 | dBc/Hz | model, X |
+| Model agreement, offset against coarse code | spec within 10 | -0.053 | -0.040 to 0.048 | 0.070 | ppm | model and schematic, X |
+| Running carrier below the AC carrier | mid code, recorded swing | 333.8 | 476.8 | 618.9 | ppm | schematic transient and model, X |
+| Start-up time constant from the model | coarse 16, fine 128 | 82.6 | 87.2 | 105.1 | ns | model, X |
 | Trim time | 10 MHz ref_clk | | 640.07 | | ms | logic bench, T1 |
 
 Notes on the table:
@@ -107,8 +108,12 @@ Notes on the table:
   with a resonator well above nominal trims to that tank, and it is met at fast_hot.
 - The drawn fine bank's tank wiring cuts every unit's pulling by about a third, so the macro's
   fine rows stay on the schematic until the bank is redrawn.
-- Phase noise will be an estimate from .noise at the operating point in Leeson's form, since
-  ngspice has no periodic noise analysis.
+- Phase noise is an estimate from .noise at the operating point in Leeson's form, since ngspice
+  has no periodic noise analysis: the noise current across the tank at the carrier, into the
+  impedance from the tank's susceptance slope with its real part at zero, over the recorded
+  steady swing.
+- The model's start-up time constant is the first-order value from the conductance ratio, about
+  4% below the startup bench's fit at every corner.
 
 ## Core current setting
 
@@ -202,8 +207,8 @@ range at that band, plus half the fine span, each taken from the table and not f
 
 The plots are written by `make datasheet` (`tools/datasheet.py`) from the run folders named in
 DATASHEET_RUNS, and a plot whose runs are absent is skipped, never drawn from anything else.
-The two below were written with DATASHEET_RUNS set to the signoff sim folders of runs R and U
-(`build/signoff/trimclock.sim.fine_ac/spec` and `build/signoff/trimclock.sim.startup/spec`).
+The fine step and start-up plots were written with DATASHEET_RUNS set to the signoff sim
+folders of runs R and U, and the carrier and phase-noise plots from the folders of run X.
 
 ![Fine step against fine code](datasheet_fine_step.png)
 
@@ -221,9 +226,16 @@ envelope first reaches a third of its final swing, and gives 109.31 ns, as in ru
 The drawn fine bank, 8 rows by 16 columns of units inside a ring of dummy units (`make
 layout-png`).
 
-The carrier against coarse code (model and transistors, `datasheet_carrier.png`) and the phase
-noise against offset (`datasheet_phase_noise.png`, an estimate) are not yet measured. They
-will be drawn from the model_check and phase_noise runs at the three corners.
+![Carrier against coarse code](datasheet_carrier.png)
+
+AC carrier against coarse code at band 2 and fine 64 at the three corners, from the model
+(points) and from the macro's own AC (lines), run X. The two agree to within 0.07 ppm in offset
+at every code. The running carrier lies 334 to 619 ppm below these curves (large-signal shift).
+
+![Phase noise against offset](datasheet_phase_noise.png)
+
+Phase noise against offset at the three corners, an estimate from .noise at the operating point
+in Leeson's form (model, run X).
 
 ## Runs
 
@@ -238,3 +250,4 @@ will be drawn from the model_check and phase_noise runs at the three corners.
 | R | signoff sim of fine_ac at typical on commit 67b42ad |
 | U | signoff sim of startup at slow_cold on commit 0c5ccfe |
 | V | signoff sim of tank_ac at typical on commit 63488d3 |
+| X | signoff sim of model_check, trim and phase_noise at each corner on the tree of commit 399d6f8 (trim at typical with a 24 ns transient, at slow_cold and fast_hot with 20 ns) |
