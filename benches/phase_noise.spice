@@ -1,9 +1,12 @@
-phase_noise: tank susceptance slope and noise current across the tank at the carrier, isel 5, band 2, coarse 8, fine 64
+phase_noise: tank susceptance slope, noise current across the tank at the carrier, and the core current's sensitivity and low-frequency noise, isel 5, band 2, coarse 8, fine 64
 * ngspice has no periodic noise analysis and its devices are silent in transient, so the phase
 * noise that model.phase_noise prints is an estimate: .noise at the operating point, taken at the
 * carrier, put into Leeson's form with the recorded steady swing.
 * The resonator stays in the .noise circuit, so the input-referred noise at iprobe is the whole
 * noise current across the tank (chip side and the resonator's 4kT Re{Y}).
+* The carrier's sensitivity to the core current is a central difference over isel 4 to 6, with
+* the core current read as the drain current of both core devices, since no source sits in the
+* core's path. Its low-frequency noise is the noise of pbias times the source devices' gm.
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/resonator.spice
 xres res_p res_n bvd
@@ -19,6 +22,11 @@ save res_p res_n v.xres.vterm#branch rtest
 let root = 0
 let fa = 0
 let fb = 0
+let hi = @vsup[dc]
+let branch_p = 0
+let branch_n = 0
+let gm_p = 0
+let gm_n = 0
 
 * CARRIER ESTIMATE
 ac lin 201 1.9e9 2.1e9
@@ -31,6 +39,30 @@ let fa = root - 1e6
 let fb = root + 1e6
 ac lin 201 $&fa $&fb
 wrdata pn_tank v(res_p,res_n) i(v.xres.vterm)
+let branch_p = @m.xdut.xcore.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branch_n = @m.xdut.xcore.xnn.msky130_fd_pr__nfet_01v8_lvt[id]
+echo $&branch_p $&branch_n > pn_core_5
+let gm_p = @m.xdut.xcore.xpp.msky130_fd_pr__pfet_01v8[gm]
+let gm_n = @m.xdut.xcore.xpn.msky130_fd_pr__pfet_01v8[gm]
+echo $&gm_p $&gm_n > pn_source_gm
+
+* ISEL 4 AND 6
+let fa = root - 2e6
+let fb = root + 2e6
+alter visel0 dc = 0
+ac lin 401 $&fa $&fb
+wrdata pn_isel_4 v(res_p,res_n) i(v.xres.vterm)
+let branch_p = @m.xdut.xcore.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branch_n = @m.xdut.xcore.xnn.msky130_fd_pr__nfet_01v8_lvt[id]
+echo $&branch_p $&branch_n > pn_core_4
+alter visel1 dc = $&hi
+ac lin 401 $&fa $&fb
+wrdata pn_isel_6 v(res_p,res_n) i(v.xres.vterm)
+let branch_p = @m.xdut.xcore.xnp.msky130_fd_pr__nfet_01v8_lvt[id]
+let branch_n = @m.xdut.xcore.xnn.msky130_fd_pr__nfet_01v8_lvt[id]
+echo $&branch_p $&branch_n > pn_core_6
+alter visel1 dc = 0
+alter visel0 dc = $&hi
 
 * NOISE AT THE CARRIER
 * Each noise analysis leaves its integrated noise as the current plot, and its densities in the
@@ -40,6 +72,15 @@ wrdata pn_tank v(res_p,res_n) i(v.xres.vterm)
 * ngspice runs no .noise under it.
 option sparse
 save all
+* BIAS NOISE
+* Only the output density is used. The supply is the input because its gain to pbias is never
+* zero, which keeps the input-referred column finite, and it is given an AC value because
+* ngspice takes no noise input without one.
+alter @vsup[acmag] = 1
+noise v(xdut.pbias) vsup dec 10 1e3 1e7
+setplot previous
+wrdata pn_bias_noise inoise_spectrum onoise_spectrum
+
 let fa = root - 200e3
 let fb = root + 200e3
 noise v(res_p,res_n) iprobe lin 5 $&fa $&fb

@@ -23,8 +23,18 @@ small-signal admittance has a negative real part there and must not be used for 
 parallel RLC tank, B' = 2C, Q = w0 C R, i_n^2 = 4 F k T / R and Ps = A^2 / (2 R) turn the second
 form into the first.
 
-The noise current holds the thermal noise of the core and the resonator at the carrier only.
-Upconverted flicker noise is left out, so the curve falls at 20 dB a decade at every offset.
+The noise current holds the thermal noise of the core and the resonator at the carrier. To it we
+add the low-frequency noise of the core current, which frequency-modulates the carrier through
+the sensitivity df/dI of the AC carrier to the core current. A frequency noise of one-sided
+density S_f = (df/dI)^2 S_I gives a phase noise density S_f / fm^2, half of it in each sideband:
+
+    L(fm) = (df/dI)^2 S_I(fm) / (2 fm^2)
+
+df/dI is a central difference over isel 4 to 6, the core current being the sum of both core
+drain currents. S_I is the noise of pbias times the summed gm of both source devices, since
+pbias drives both alike. The source devices' own drain noise is left out: each is 50 fingers of
+the reference device that sets pbias, so its own noise power is about 1/50 of the reference
+noise it copies in its branch, and 1/100 of the sum's.
 """
 
 import os
@@ -34,7 +44,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import carrier
-from meas.post import STEADY_STATE, emit, recorded_tank_peak
+from meas.post import STEADY_STATE, carrier_of, emit, recorded_tank_peak
 from meas.spicedata import DataError, read_columns, tank_admittance
 
 BOLTZMANN = 1.380649e-23
@@ -62,6 +72,21 @@ def read_noise(path):
     if np.any(inoise <= 0) or np.any(onoise <= 0):
         raise DataError(f"{path}: noise density that is not positive")
     return frequency, inoise, onoise
+
+
+def read_pair(path):
+    """The two positive numbers that the deck echoed on one line for the two core branches."""
+    try:
+        fields = Path(path).read_text().split()
+    except OSError as error:
+        raise DataError(f"{path}: {error}") from error
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise DataError(f"{path}: {error}") from error
+    if len(values) != 2 or not all(np.isfinite(values)) or min(values) <= 0:
+        raise DataError(f"{path}: expected two positive numbers, found {fields}")
+    return values
 
 
 def temperature_kelvin():
@@ -113,6 +138,36 @@ def phase_noise_dbc(noise_current_sq, slope, swing, offset):
     return 10 * np.log10(ratio)
 
 
+# CORE CURRENT
+
+def current_sensitivity(carriers, currents):
+    """df/dI in Hz/A, a central difference over the settings below and above the running one."""
+    (f_low, _, f_high), (i_low, i_mid, i_high) = carriers, currents
+    if not i_low < i_mid < i_high:
+        raise PhaseNoiseError(f"core current does not rise with isel: {i_low:g}, {i_mid:g}, {i_high:g} A")
+    return (f_high - f_low) / (i_high - i_low)
+
+
+def log_interpolate(frequency, density_sq, at):
+    """A squared density at the given offsets, interpolated on log scales within the analysis."""
+    at = np.asarray(at, dtype=float)
+    if np.any(at < frequency[0] * (1 - 1e-9)) or np.any(at > frequency[-1] * (1 + 1e-9)):
+        raise PhaseNoiseError(f"offsets outside the bias noise analysis ({frequency[0]:g} to {frequency[-1]:g} Hz)")
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density_sq)))
+
+
+def fm_phase_noise_dbc(sensitivity, current_sq, offset):
+    """L(fm) in dBc/Hz for a current noise density that moves the carrier by sensitivity Hz/A."""
+    offset = np.asarray(offset, dtype=float)
+    if np.any(np.asarray(current_sq) <= 0) or sensitivity == 0 or np.any(offset <= 0):
+        raise PhaseNoiseError("current noise, sensitivity and offset must be non-zero")
+    return 10 * np.log10(sensitivity ** 2 * np.asarray(current_sq) / (2 * offset ** 2))
+
+
+def power_sum_dbc(*levels):
+    return 10 * np.log10(sum(10 ** (np.asarray(level) / 10) for level in levels))
+
+
 # RESISTOR CHECK
 
 def resistor_check(frequency, inoise, onoise, temperature, tolerance=RESISTOR_TOLERANCE):
@@ -149,6 +204,12 @@ def estimate(folder, corner, temperature):
         swing = recorded_tank_peak(STEADY_STATE, corner)
     except DataError as error:
         raise PhaseNoiseError(f"phase noise needs the corner's recorded steady swing: {error}") from error
+
+    carriers = [carrier_of(folder / "pn_isel_4"), f0, carrier_of(folder / "pn_isel_6")]
+    currents = [sum(read_pair(folder / f"pn_core_{isel}")) for isel in (4, 5, 6)]
+    sensitivity = current_sensitivity(carriers, currents)
+    source_gm = sum(read_pair(folder / "pn_source_gm"))
+    bias_frequency, _, bias_noise = read_noise(folder / "pn_bias_noise")
     return {
         "carrier_hz": f0,
         "slope_f": slope,
@@ -158,16 +219,30 @@ def estimate(folder, corner, temperature):
         "swing_v": swing,
         "resistor_ohm": resistance,
         "resistor_ratio": resistor_ratio,
+        "carriers_hz": carriers,
+        "core_currents_a": currents,
+        "sensitivity_hz_per_a": sensitivity,
+        "source_gm_s": source_gm,
+        "bias_frequency": bias_frequency,
+        "bias_noise_sq": bias_noise ** 2,
     }
+
+
+def levels(result, offsets):
+    """Thermal, core current and total phase noise in dBc/Hz at the given offsets."""
+    thermal = phase_noise_dbc(result["noise_sq"], result["slope_f"], result["swing_v"], offsets)
+    current_sq = result["source_gm_s"] ** 2 * log_interpolate(result["bias_frequency"], result["bias_noise_sq"], offsets)
+    flicker = fm_phase_noise_dbc(result["sensitivity_hz_per_a"], current_sq, offsets)
+    return power_sum_dbc(thermal, flicker), thermal, flicker
 
 
 def write_curve(path, result, corner):
     offsets = CURVE_OFFSETS_HZ
-    levels = phase_noise_dbc(result["noise_sq"], result["slope_f"], result["swing_v"], offsets)
-    header = (f"Phase noise estimate at {corner}, written by model.phase_noise from .noise at the operating point\n"
-              "in Leeson's form, thermal noise at the carrier only (no flicker)\n"
-              "offset_hz dbc_per_hz")
-    np.savetxt(path, np.column_stack([offsets, levels]), fmt="%.6g", header=header)
+    header = (f"Phase noise estimate at {corner}, written by model.phase_noise from .noise at the operating point:\n"
+              "thermal noise at the carrier in Leeson's form, and the core current's low-frequency noise\n"
+              "through the carrier's sensitivity to it\n"
+              "offset_hz total_dbc_per_hz thermal_dbc_per_hz flicker_dbc_per_hz")
+    np.savetxt(path, np.column_stack([offsets, *levels(result, offsets)]), fmt="%.6g", header=header)
 
 
 def main():
@@ -179,16 +254,24 @@ def main():
     folder = Path(folder)
     try:
         result = estimate(folder, corner, temperature_kelvin())
-        noise_sq, slope, swing = result["noise_sq"], result["slope_f"], result["swing_v"]
-        print("phase noise: an estimate from .noise at the operating point in Leeson's form, "
-              "thermal noise at the carrier only")
-        emit("pn_100k_dbc", phase_noise_dbc(noise_sq, slope, swing, 100e3))
-        emit("pn_1m_dbc", phase_noise_dbc(noise_sq, slope, swing, 1e6))
-        emit("noise_current_pa_rthz", np.sqrt(noise_sq) * 1e12)
+        total, thermal, flicker = levels(result, np.array([100e3, 1e6]))
+        print("phase noise: an estimate from .noise at the operating point, thermal noise at the carrier "
+              "in Leeson's form and the core current's noise through the carrier's sensitivity to it")
+        emit("pn_100k_dbc", total[0])
+        emit("pn_100k_thermal_dbc", thermal[0])
+        emit("pn_100k_flicker_dbc", flicker[0])
+        emit("pn_1m_dbc", total[1])
+        emit("df_di_hz_per_ua", result["sensitivity_hz_per_a"] * 1e-6)
+        emit("core_current_ua", result["core_currents_a"][1] * 1e6)
+        emit("source_gm_ms", result["source_gm_s"] * 1e3)
+        bias_sq = log_interpolate(result["bias_frequency"], result["bias_noise_sq"], 100e3)
+        emit("bias_noise_100k_nv_rthz", np.sqrt(bias_sq) * 1e9)
+        emit("core_noise_100k_pa_rthz", np.sqrt(bias_sq) * result["source_gm_s"] * 1e12)
+        emit("noise_current_pa_rthz", np.sqrt(result["noise_sq"]) * 1e12)
         emit("noise_chip_pa_rthz", np.sqrt(result["chip_sq"]) * 1e12)
         emit("noise_resonator_pa_rthz", np.sqrt(result["resonator_sq"]) * 1e12)
-        emit("susceptance_slope_pf", slope * 1e12)
-        emit("swing_v", swing)
+        emit("susceptance_slope_pf", result["slope_f"] * 1e12)
+        emit("swing_v", result["swing_v"])
         emit("carrier_hz", result["carrier_hz"])
         emit("resistor_ohm", result["resistor_ohm"])
         emit("resistor_noise_ratio", result["resistor_ratio"])
