@@ -201,10 +201,29 @@ conductance. The controller's bench (`benches/rtl/trim_bench.cpp`) then trims ea
 error and reports the final count, one count being 1 ppm.
 
 The phase noise is an estimate from .noise at the operating point, since ngspice has no periodic
-noise analysis: the noise current across the tank at the carrier (chip side and the resonator's
-own 4kT Re{Y}), into the impedance at the offset from the susceptance slope with the real part at
-zero, over the recorded steady swing. It holds the thermal noise at the carrier only. Flicker
-noise upconverted through the carrier's sensitivity to the core current is not included.
+noise analysis. It is the sum of two terms. The thermal term is the noise current across the
+tank at the carrier (chip side and the resonator's own 4kT Re{Y}), into the impedance at the
+offset from the susceptance slope with the real part at zero, over the recorded steady swing. The
+second term is the low-frequency noise of the core current, which moves the carrier through its
+sensitivity to that current, so L(fm) = (df/dI)^2 S_I / (2 fm^2). We take df/dI as a central
+difference of the AC carrier over isel 4 to 6 against the sum of both core drain currents, and
+S_I as the .noise of pbias (1 kHz to 10 MHz) times the summed gm of the two source devices. Their
+own drain noise is left out because each copies the reference device 50 times, which puts its own
+noise power at about 1 % of the noise it copies. A kit resistor in the same deck must show 4kT/R
+within 3 % in every run, which is how the .noise runs without KLU are checked.
+
+| Corner | Thermal | Core current | Total | df/dI | Core current |
+|---|---|---|---|---|---|
+| typical | -125.1 | -99.9 | -99.9 | 1151 Hz/uA | 1520 uA |
+| slow_cold | -126.3 | -102.7 | -102.7 | 996 Hz/uA | 1197 uA |
+| fast_hot | -123.3 | -97.6 | -97.6 | 1117 Hz/uA | 2242 uA |
+
+The levels are in dBc/Hz at 100 kHz, estimated on the schematic by signoff sim of phase_noise at
+each corner on commit 15d4fad. The core current's term (printed as `pn_100k_flicker_dbc`) sets the
+total at every corner, and the estimate misses the -118 dBc/Hz limit by 15 to 21 dB. At 100 kHz
+most of that term is white noise rather than flicker. The noise of pbias (109 to 145 nV/rtHz at
+100 kHz) falls only slowly above about 30 kHz, and pbias carries only the source gates and its
+wiring, with no filter capacitor.
 
 The planted fault that moves a figure of the model is `tests/faults/coarse_unit_wide.patch`:
 coarse unit 8 drawn at twice its side, so the step from coarse 8 to 9 is about four coarse steps,
