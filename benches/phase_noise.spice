@@ -17,6 +17,16 @@ iprobe res_n res_p dc 0 ac 1
 itest 0 rtest dc 0 ac 1
 xrtest rtest 0 0 sky130_fd_pr__res_high_po_0p35 l=3.5
 
+* GM CHECK
+* A copy of a core source device on its own supply, loaded by a copy of the check resistor. Its
+* gain from gate to drain must be gm / (1/R + gds) with the gm and gds it reports, whatever its
+* region, so the source devices' gm that scales the pbias noise is checked at every run.
+vgmsup gmcheck_vdd 0 dc {vdd}
+vgmgate gmcheck_drive 0 dc {vdd-0.8} ac 1
+xrgmgate gmcheck_drive gmcheck_gate 0 sky130_fd_pr__res_high_po_0p35 l=3.5
+xgmcheck gmcheck_drain gmcheck_gate gmcheck_vdd gmcheck_vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=50 ad=21.75 as=22.62 pd=164.5 ps=171.08
+xrgmload gmcheck_drain 0 0 sky130_fd_pr__res_high_po_0p35 l=3.5
+
 .control
 save res_p res_n v.xres.vterm#branch rtest
 let root = 0
@@ -27,6 +37,8 @@ let branch_p = 0
 let branch_n = 0
 let gm_p = 0
 let gm_n = 0
+let gm_check = 0
+let gds_check = 0
 
 * CARRIER ESTIMATE
 ac lin 201 1.9e9 2.1e9
@@ -91,6 +103,14 @@ wrdata pn_noise inoise_spectrum onoise_spectrum
 noise v(rtest) itest lin 2 1e5 1e6
 setplot previous
 wrdata pn_resistor inoise_spectrum onoise_spectrum
+
+* GM CHECK
+noise v(gmcheck_drain) vgmgate lin 2 1e4 1e5
+setplot previous
+wrdata pn_gm_noise inoise_spectrum onoise_spectrum
+let gm_check = @m.xgmcheck.msky130_fd_pr__pfet_01v8[gm]
+let gds_check = @m.xgmcheck.msky130_fd_pr__pfet_01v8[gds]
+echo $&gm_check $&gds_check > pn_gm_check
 echo "phase_noise_done = 1"
 .endc
 .end

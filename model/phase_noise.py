@@ -50,6 +50,7 @@ from meas.spicedata import DataError, read_columns, tank_admittance
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
 RESISTOR_TOLERANCE = 0.03
+GM_TOLERANCE = 0.03
 SLOPE_SPAN_HZ = 200e3
 CURVE_OFFSETS_HZ = np.logspace(3, 7, 41)
 
@@ -183,10 +184,20 @@ def resistor_check(frequency, inoise, onoise, temperature, tolerance=RESISTOR_TO
     return float(np.mean(resistance)), float(ratio[np.argmax(np.abs(ratio - 1))])
 
 
+def gm_check(frequency, inoise, onoise, gm, gds, resistance, tolerance=GM_TOLERANCE):
+    """Ratio of the check device's gate-to-drain gain to gm / (1/R + gds), which must be 1 within tolerance."""
+    ratio = (onoise / inoise) * (1 / resistance + gds) / gm
+    worst = float(ratio[np.argmax(np.abs(ratio - 1))])
+    if abs(worst - 1) > tolerance:
+        raise PhaseNoiseError(f"check device's gain is {worst:.4g} times gm / (1/R + gds), so its gm is not trusted")
+    return worst
+
+
 # BENCH
 
 def estimate(folder, corner, temperature):
     resistance, resistor_ratio = resistor_check(*read_noise(folder / "pn_resistor"), temperature)
+    gm_ratio = gm_check(*read_noise(folder / "pn_gm_noise"), *read_pair(folder / "pn_gm_check"), resistance)
 
     frequency, total, resonator = tank_admittance(folder / "pn_tank")
     f0 = carrier.carrier(frequency, total, frequency[0], frequency[-1])
@@ -219,6 +230,7 @@ def estimate(folder, corner, temperature):
         "swing_v": swing,
         "resistor_ohm": resistance,
         "resistor_ratio": resistor_ratio,
+        "gm_ratio": gm_ratio,
         "carriers_hz": carriers,
         "core_currents_a": currents,
         "sensitivity_hz_per_a": sensitivity,
@@ -275,6 +287,7 @@ def main():
         emit("carrier_hz", result["carrier_hz"])
         emit("resistor_ohm", result["resistor_ohm"])
         emit("resistor_noise_ratio", result["resistor_ratio"])
+        emit("gm_check_ratio", result["gm_ratio"])
         write_curve(folder / "phase_noise_curve.txt", result, corner)
     except (DataError, carrier.CarrierError, PhaseNoiseError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -180,6 +180,34 @@ def test_resistor_check_reports_the_worst_point_in_either_order():
         assert ratio == pytest.approx(0.98)
 
 
+# GM CHECK
+
+def gm_densities(scale=1.0):
+    return np.array([1e4, 1e5]), np.full(2, 1e-8), np.full(2, 1e-8 * CHECK_GAIN * scale)
+
+
+def test_gm_check_hand_value():
+    assert pn.gm_check(*gm_densities(), CHECK_GM, CHECK_GDS, 4000.0) == pytest.approx(1.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_gm_check_off_by_two_raises(scale):
+    with pytest.raises(pn.PhaseNoiseError):
+        pn.gm_check(*gm_densities(scale), CHECK_GM, CHECK_GDS, 4000.0)
+
+
+def test_gm_check_without_the_output_conductance_raises():
+    with pytest.raises(pn.PhaseNoiseError):
+        pn.gm_check(*gm_densities(), CHECK_GM, 0.0, 4000.0)
+
+
+def test_gm_check_reports_the_worst_point_in_either_order():
+    frequency, inoise, onoise = gm_densities()
+    for scales in ([1.01, 0.98], [0.98, 1.01]):
+        ratio = pn.gm_check(frequency, inoise, onoise * np.array(scales), CHECK_GM, CHECK_GDS, 4000.0)
+        assert ratio == pytest.approx(0.98, abs=1e-5)
+
+
 # FILES
 
 def write_noise(path, frequency, inoise, onoise):
@@ -199,7 +227,12 @@ CORE_PAIRS = {4: (0.625e-3, 0.625e-3), 5: (0.75e-3, 0.75e-3), 6: (0.875e-3, 0.87
 SOURCE_GM = (5e-3, 5e-3)
 BIAS_NOISE = 1e-7
 FM_100K = -103.0103
-NEW_FILES = ["pn_isel_4", "pn_isel_6", "pn_core_4", "pn_core_5", "pn_core_6", "pn_source_gm", "pn_bias_noise"]
+NEW_FILES = ["pn_isel_4", "pn_isel_6", "pn_core_4", "pn_core_5", "pn_core_6", "pn_source_gm", "pn_bias_noise",
+             "pn_gm_noise", "pn_gm_check"]
+
+# GM CHECK DEVICE
+# 5 mS into 4000 ohm in parallel with 1/(0.1 mS) is a gain of 14.2857
+CHECK_GM, CHECK_GDS, CHECK_GAIN = 5e-3, 1e-4, 14.2857
 
 
 def write_run(folder):
@@ -218,6 +251,8 @@ def write_run(folder):
     (folder / "pn_source_gm").write_text(f"{SOURCE_GM[0]:g} {SOURCE_GM[1]:g}\n")
     bias_frequency = np.logspace(3, 7, 41)
     write_noise(folder / "pn_bias_noise", bias_frequency, np.full(41, 1e-3), np.full(41, BIAS_NOISE))
+    write_noise(folder / "pn_gm_noise", np.array([1e4, 1e5]), np.full(2, 1e-8), np.full(2, 1e-8 * CHECK_GAIN))
+    (folder / "pn_gm_check").write_text(f"{CHECK_GM:g} {CHECK_GDS:g}\n")
 
 
 def test_estimate_of_a_written_run(tmp_path):
@@ -234,6 +269,7 @@ def test_estimate_of_a_written_run(tmp_path):
     assert result["core_currents_a"] == pytest.approx([1.25e-3, 1.5e-3, 1.75e-3])
     assert result["sensitivity_hz_per_a"] == pytest.approx(1e9, rel=1e-6)
     assert result["source_gm_s"] == pytest.approx(10e-3)
+    assert result["gm_ratio"] == pytest.approx(1.0, abs=1e-5)
 
 
 def test_main_prints_figures_and_writes_the_curve(tmp_path, monkeypatch, capsys):
