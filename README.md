@@ -209,8 +209,10 @@ sensitivity to that current, so L(fm) = (df/dI)^2 S_I / (2 fm^2). We take df/dI 
 difference of the AC carrier over isel 4 to 6 against the sum of both core drain currents, and
 S_I as the .noise of pbias (1 kHz to 10 MHz) times the summed gm of the two source devices. Their
 own drain noise is left out because each copies the reference device 50 times, which puts its own
-noise power at about 1 % of the noise it copies. A kit resistor in the same deck must show 4kT/R
-within 3 % in every run, which is how the .noise runs without KLU are checked.
+noise power at about 1 % of the noise it copies. Two checks in the same deck must hold within 3 %
+in every run: a kit resistor's noise must be 4kT/R, which checks .noise without KLU, and a copy
+of a source device loaded by a copy of that resistor must show a gate to drain gain of
+gm / (1/R + gds) with the gm and gds it reports, which checks the gm that scales the pbias noise.
 
 | Corner | Thermal | Core current | Total | df/dI | Core current |
 |---|---|---|---|---|---|
@@ -219,7 +221,7 @@ within 3 % in every run, which is how the .noise runs without KLU are checked.
 | fast_hot | -123.3 | -97.6 | -97.6 | 1117 Hz/uA | 2242 uA |
 
 The levels are in dBc/Hz at 100 kHz, estimated on the schematic by signoff sim of phase_noise at
-each corner on commit 15d4fad. The core current's term (printed as `pn_100k_flicker_dbc`) sets the
+each corner on commit f13f265. The core current's term (printed as `pn_100k_flicker_dbc`) sets the
 total at every corner, and the estimate misses the -118 dBc/Hz limit by 15 to 21 dB. At 100 kHz
 most of that term is white noise rather than flicker. The noise of pbias (109 to 145 nV/rtHz at
 100 kHz) falls only slowly above about 30 kHz, and pbias carries only the source gates and its
