@@ -433,3 +433,12 @@ Found while building the model's benches, by timing their runs.
      - The banks alone run as a circuit of their own after the deck, with the deck's models,
        corner, seed and cells at the macro's operating point.
      - README budget table, doc/failures/model_block_runs.md, tests/test_model_alone.py.
+   * - 46
+     - The phase-noise estimate held only the thermal noise at the carrier (-123.3 to -126.3
+       dBc/Hz). The carrier moves by 1.0 to 1.15 kHz per uA of core current, and the unfiltered
+       pbias puts 1.2 to 1.7 nA/rtHz of noise at 100 kHz into the core current, which gives
+       -97.6 to -102.7 dBc/Hz.
+     - high
+     - None yet: a filter on pbias with a start-up bypass, a larger reference current, or a
+       core whose capacitance moves less with its current (doc/failures/phase_noise_bias.md).
+     - ``phase_noise`` (pending), the phase_noise bench's gm and resistor checks.

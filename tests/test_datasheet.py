@@ -25,7 +25,9 @@ def write_phase_noise(path):
     offset = np.logspace(3, 7, 9)
     level = -118 - 20 * np.log10(offset / 1e5)
     path.parent.mkdir(parents=True, exist_ok=True)
-    np.savetxt(path, np.column_stack([offset, level]), header="Phase noise estimate\noffset_hz dbc_per_hz")
+    thermal = level - 20
+    np.savetxt(path, np.column_stack([offset, level, thermal, level + 0.01]),
+               header="Phase noise estimate\noffset_hz total thermal core_current")
     return offset, level
 
 
@@ -68,13 +70,15 @@ def test_missing_model_check_table_fails(tmp_path):
 def test_phase_noise_curve_reads_back(tmp_path):
     path = tmp_path / "phase_noise_curve.txt"
     offset, level = write_phase_noise(path)
-    got_offset, got_level = datasheet.read_phase_noise(path)
+    got_offset, got_level, got_thermal, _ = datasheet.read_phase_noise(path)
     assert got_offset == pytest.approx(offset)
     assert got_level[np.argmin(abs(got_offset - 1e5))] == pytest.approx(-118)
+    assert got_thermal[np.argmin(abs(got_offset - 1e5))] == pytest.approx(-138)
 
 
-@pytest.mark.parametrize("text", ["", "1e5 -118 0\n", "1e5 -118\n1e4 -98\n", "1e4 -98\n1e5 12\n",
-                                  "1e4 -98\n1e5 nan\n", "0 -98\n1e5 -118\n"])
+@pytest.mark.parametrize("text", ["", "1e5 -118 -130\n", "1e5 -118 -138 -118\n1e4 -98 -118 -98\n",
+                                  "1e4 -98 -118 -98\n1e5 12 -138 12\n", "1e4 -98 -118 -98\n1e5 nan -138 -118\n",
+                                  "0 -98 -118 -98\n1e5 -118 -138 -118\n"])
 def test_garbled_phase_noise_curve_fails(tmp_path, text):
     path = tmp_path / "phase_noise_curve.txt"
     path.write_text(text)

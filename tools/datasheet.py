@@ -71,14 +71,14 @@ def read_model_check(path):
 
 
 def read_phase_noise(path):
-    """Offset (Hz) and phase noise (dBc/Hz) of one corner's estimate."""
-    data = read_columns(path, 2)
-    offset, level = data[:, 0], data[:, 1]
+    """Offset (Hz), total, thermal and core-current phase noise (dBc/Hz) of one corner's estimate."""
+    data = read_columns(path, 4)
+    offset, levels = data[:, 0], data[:, 1:]
     if len(offset) < 2 or offset[0] <= 0 or np.any(np.diff(offset) <= 0):
         raise DataError(f"{path}: offsets are not positive and rising")
-    if np.any(level >= 0):
+    if np.any(levels >= 0):
         raise DataError(f"{path}: a level at or above 0 dBc/Hz is not phase noise")
-    return offset, level
+    return offset, levels[:, 0], levels[:, 1], levels[:, 2]
 
 
 def fine_steps(run):
@@ -186,8 +186,9 @@ def plot_phase_noise(folders):
     runs = runs_of(folders, "phase_noise", "phase_noise_curve.txt")
     curves = {corner: read_phase_noise(run / "phase_noise_curve.txt") for corner, run in runs.items()}
     plt, figure, axis = new_figure()
-    for corner, (offset, level) in curves.items():
-        axis.semilogx(offset, level, label=corner)
+    for corner, (offset, total, thermal, _) in curves.items():
+        line, = axis.semilogx(offset, total, label=f"{corner}, total")
+        axis.semilogx(offset, thermal, "--", color=line.get_color(), linewidth=0.8, label=f"{corner}, thermal only")
     axis.plot([100e3], [-118], "kv", label="limit at 100 kHz")
     axis.set_xlabel("offset from the 2 GHz carrier (Hz)")
     axis.set_ylabel("phase noise (dBc/Hz)")

@@ -190,7 +190,7 @@ s instead of 3.5 s, which is why the banks run apart.
 |---|---|---|
 | model_check | block runs, and the macro's AC at every coarse code (1 op and 18 ACs of the macro, 21 ACs of the banks alone) | model_agreement: the model's offset against coarse code less the macro's, within 10 ppm |
 | trim | block runs, a 20 ns transient of the macro at mid code from the corner's recorded steady state, then the controller's Verilator bench on the model's running-carrier table for errors of -1000 to +1000 ppm in 100 ppm steps | trim_residual: each trim's final error against 2 GHz, within 3 ppm |
-| phase_noise | an AC of the macro with its resonator around the carrier and a .noise of the tank without KLU, then Leeson's form with the recorded steady swing | phase_noise (at most -118 dBc/Hz at 100 kHz), phase_noise_stretch (-126) |
+| phase_noise | ACs of the macro with its resonator around the carrier at isel 4, 5 and 6, .noise of the tank and of pbias without KLU, then Leeson's form with the recorded steady swing plus the core current's noise through df/dI | phase_noise (at most -118 dBc/Hz at 100 kHz), phase_noise_stretch (-126) |
 
 The trim bench judges an absolute row, so its table is the carrier that the count sees: the
 running carrier measured at mid code, times the model's AC carrier at each code over its AC
@@ -352,8 +352,8 @@ K's (`.ci/run` on 5c613aa, before the layout) to the printed digit.
 | amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | M | met |
 | model_agreement | -10 to 10 ppm | -0.040 to 0.048 | -0.053 to 0.070 | -0.047 to 0.043 | X | met, model and schematic |
 | trim_residual | -3 to 3 ppm | -0.89 to 1.55 | -0.89 to 1.45 | -0.47 to 1.61 | X | met, model with the controller's bench |
-| phase_noise | at most -118 dBc/Hz | -125.14 | -126.34 | -123.33 | X | met, model estimate |
-| phase_noise_stretch | at most -126 dBc/Hz | -125.14 | -126.34 | -123.33 | X | stretch, missed at typical and fast_hot |
+| phase_noise | at most -118 dBc/Hz | -99.86 | -102.65 | -97.55 | Z | pending, model estimate (thermal term alone -125.14 / -126.34 / -123.33) |
+| phase_noise_stretch | at most -126 dBc/Hz | -99.86 | -102.65 | -97.55 | Z | stretch, missed |
 | rtl_bench | 0 failures | 0 of 284 cases and the prescaler | | | Y | met |
 | rtl_reset | 0 unknown outputs | 0 | | | M | met |
 | flow_violations | 0 | 0 | | | M | met |
@@ -467,9 +467,10 @@ signoff's own check times and `time`.
 | fine_bank drawn checks | signoff's DRC, LVS and pex of the bank and the unit | | 1 | about 1 | P |
 | model_check | macro at every coarse code, then the banks alone | 1 op, 18 AC; 21 AC of the banks alone | 3 corners | 2.3 to 2.8 | X |
 | trim | macro from the steady record, banks alone, then the controller's bench at 21 errors | 10,000 points at 2 ps; 21 AC; 21 trims | 6 (3 corners, 3 fault reruns) | 10.8 to 11.5 | X |
-| phase_noise | macro at mid code with its resonator | 2 AC, 2 noise | 3 corners | 0.4 | X |
+| phase_noise | macro at mid code with its resonator, two check circuits | 4 AC, 4 noise | 3 corners | 0.6 to 0.8 | Z |
 
-Run X is signoff sim of model_check, trim and phase_noise on the tree of commit 399d6f8 with up
+Run Z is signoff sim of phase_noise at the three corners on commit f13f265 and again on 06b642e
+(38 to 50 s of wall time a corner). Run X is signoff sim of model_check, trim and phase_noise on the tree of commit 399d6f8 with up
 to five other runs sharing the machine, timed by `/usr/bin/time` (trim at typical with a 24 ns
 transient, slow_cold and fast_hot with the committed 20 ns). The banks alone take about 40 s of a
 run, the Verilator build about 1 minute and the 21 trims about 2 minutes of the trim bench's

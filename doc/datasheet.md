@@ -94,7 +94,9 @@ typical. Where a corner gives a range over codes, the range is shown. isel is 5 
 | Divider swing margin | steady swing on a node over the least swing that divides by 4 | 7.04 | 7.04 | 8.50 | | schematic, M |
 | Amplitude drift | over 100 carrier cycles | 0.20 | 0.56 | 0.84 | % | schematic, M |
 | Trim residual | resonator errors of -1000 to +1000 ppm in 100 ppm steps, spec within 3 | -0.89 | -0.89 to 1.55 | 1.61 | ppm | model with the controller's bench, X |
-| Phase noise at 100 kHz | estimate, spec at most -118 | -126.34 | -125.14 | -123.33 | dBc/Hz | model, X |
+| Phase noise at 100 kHz | estimate, spec at most -118 | -102.65 | -99.86 | -97.55 | dBc/Hz | model, Z |
+| Phase noise at 100 kHz, thermal term alone | estimate | -126.34 | -125.14 | -123.33 | dBc/Hz | model, Z |
+| Carrier sensitivity to the core current | isel 4 to 6 | 996 | 1151 | 1117 | Hz/uA | schematic, Z |
 | Model agreement, offset against coarse code | spec within 10 | -0.053 | -0.040 to 0.048 | 0.070 | ppm | model and schematic, X |
 | Running carrier below the AC carrier | mid code, recorded swing | 333.8 | 476.8 | 618.9 | ppm | schematic transient and model, X |
 | Start-up time constant from the model | coarse 16, fine 128 | 82.6 | 87.2 | 105.1 | ns | model, X |
@@ -111,7 +113,9 @@ Notes on the table:
 - Phase noise is an estimate from .noise at the operating point in Leeson's form, since ngspice
   has no periodic noise analysis: the noise current across the tank at the carrier, into the
   impedance from the tank's susceptance slope with its real part at zero, over the recorded
-  steady swing.
+  steady swing, plus the core current's noise (the noise of pbias times the source devices' gm)
+  through the carrier's sensitivity to that current. The second term sets the total and misses
+  the specification's -118 dBc/Hz by 15 to 21 dB, since pbias is not filtered.
 - The model's start-up time constant is the first-order value from the conductance ratio, about
   4% below the startup bench's fit at every corner.
 
@@ -235,7 +239,7 @@ at every code. The running carrier lies 334 to 619 ppm below these curves (large
 ![Phase noise against offset](datasheet_phase_noise.png)
 
 Phase noise against offset at the three corners, an estimate from .noise at the operating point
-in Leeson's form (model, run X).
+(model, run Z): the total (solid) and the thermal term at the carrier alone (dashed).
 
 ## Runs
 
@@ -250,4 +254,5 @@ in Leeson's form (model, run X).
 | R | signoff sim of fine_ac at typical on commit 67b42ad |
 | U | signoff sim of startup at slow_cold on commit 0c5ccfe |
 | V | signoff sim of tank_ac at typical on commit 63488d3 |
+| Z | signoff sim of phase_noise at each corner on commit 06b642e |
 | X | signoff sim of model_check, trim and phase_noise at each corner on the tree of commit 399d6f8 (trim at typical with a 24 ns transient, at slow_cold and fast_hot with 20 ns) |
