@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT := build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup crossings harness clean
+.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup running running-step crossings harness clean
 
 test: pytest signoff
 
@@ -49,6 +49,14 @@ steady:
 # Start-up from a 10 mV kick at every corner at half the step that CI takes
 startup:
 	signoff sim benches/long.toml startup --samples 0
+
+# Running carrier at coarse 0, 8 and 16 at every corner, each code from its own steady swing
+running:
+	signoff sim benches/long.toml running --samples 0 --corner typical,slow_cold,fast_hot
+
+# The running bench's 4 ps step against 2 ps at mid code, typical
+running-step:
+	signoff sim benches/long.toml running_step --samples 0 --corner typical
 
 # Each block's shortest bench once at the crossings of the supply, temperature and passive ranges
 crossings:
