@@ -26,10 +26,11 @@ def running_figures(time, tank, window=WINDOW):
     time = np.asarray(time, dtype=float)
     tank = np.asarray(tank, dtype=float)
     stop = time[-1]
-    start = stop - window
-    if time[0] > start + 1e-12:
+    # ngspice keeps its first point at or just after tstart.
+    if stop - time[0] < 0.99 * window:
         raise DataError(f"the run holds {(stop - time[0]) * 1e9:.3g} ns, "
                         f"under the {window * 1e9:.3g} ns window")
+    start = max(stop - window, time[0])
     keep = time >= start
     # The kick source stays in the motional arm, so the tank may carry a small DC part.
     centred = tank - np.mean(tank[keep])
