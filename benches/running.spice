@@ -21,7 +21,12 @@ if $?running_step = 0
   set running_step = 4p
 end
 
-foreach code 0 8 16
+* Every code unless running_codes lists fewer, for a corner split over two runs.
+if $?running_codes = 0
+  set running_codes = ( 0 8 16 )
+end
+
+foreach code $running_codes
   let i = 0
   while i < 16
     if i < $code
