@@ -59,7 +59,7 @@ def codes(folder):
             emit(f"running_offset_c{code}_ppm", carrier.ppm(results[code][0], mid))
 
 
-def step(folder, window=40e-9):
+def step(folder, window=20e-9):
     fine_f, fine_swing, fine_drift = running_figures(*read_wave(folder / "running_step_2p"), window)
     coarse_f, coarse_swing, coarse_drift = running_figures(*read_wave(folder / "running_step_4p"), window)
     emit("step_carrier_2ps_mhz", fine_f / 1e6)

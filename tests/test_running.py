@@ -52,8 +52,8 @@ def test_offsets_against_mid_code(tmp_path, capsys):
 
 
 def test_step_comparison(tmp_path, capsys):
-    write_wave(tmp_path / "running_step_2p", 2e9, 0.493, start=10e-9, stop=50e-9, step=2e-12)
-    write_wave(tmp_path / "running_step_4p", 2e9 * (1 - 160e-6), 0.4925, start=10e-9, stop=50e-9)
+    write_wave(tmp_path / "running_step_2p", 2e9, 0.493, start=10e-9, stop=30e-9, step=2e-12)
+    write_wave(tmp_path / "running_step_4p", 2e9 * (1 - 160e-6), 0.4925, start=10e-9, stop=30e-9)
     assert running.main(["running", "step", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values["step_shift_ppm"] == pytest.approx(-160.0, abs=0.2)
