@@ -431,6 +431,8 @@ Other targets:
 | `make steady` | Renews `benches/steady_state.spice` from a 250 ns run of the whole macro at each corner (about 95 minutes with the three corners and other runs sharing the machine) |
 | `make crossings` | Runs each block's shortest bench once at the crossings of `benches/crossings.toml` (fast and hot at 1.71 V, and the passives against the devices), recorded in `doc/crossings.md` |
 | `make startup` | The startup bench at half its CI step (7.5 ps) at every corner, `benches/long.toml` |
+| `make running` | The whole macro at coarse 0, 8 and 16, each code for 250 ns from the recorded steady kick at every corner, printing the running carrier, swing and offsets against coarse 8 (`doc/running_carrier.md`) |
+| `make running-step` | The running bench's 4 ps step against 2 ps at mid code, typical |
 | `make layout` | Draws the fine bank and its unit in Magic into `build/layout`, extracts both with the kit's capacitor cells as devices, and flattens the netlists (`tools/flatten_netlist.py`) |
 | `make layout-png` | Renders the array and the unit from the last `make layout` into `doc/fine_bank_layout.png` and `doc/fine_unit_layout.png` with KLayout |
 | `make drawn-fine` | fine_ac at every corner and fine_mid with its samples on the drawn bank's extraction (`benches/drawn.toml`), outside CI |
