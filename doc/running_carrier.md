@@ -46,7 +46,8 @@ kick's own settling in the first 30 ns, alike at both steps.
 
 Every figure is from the schematic. The typical and slow_cold rows are signoff sim of running on
 commit 530e028 (`signoff sim benches/long.toml running --samples 0 --corner CORNER`), whose deck
-differs from the present one only in how the list of codes is set. The AC offsets are tank_ac's
+differs from the present one only in comments and in how the list of codes is set. The
+carriers are at the 4 ps step, 158 ppm below a 2 ps run. The AC offsets are tank_ac's
 coarse range (run T, cells of 5182d5e, doc/crossings.md), whose cells differ from these only by
 a start-up sense device that leaves the operating points at typical and fast_hot the same.
 
