@@ -6,7 +6,7 @@ DATASHEET_RUNS ?= build/signoff/trimclock/spec
 WINDOW_RUNS ?= build/signoff/trimclock/spec/trim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup isel crossings datasheet window harness clean
+.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup isel running running-step crossings datasheet window harness clean
 
 test: pytest signoff
 
@@ -59,6 +59,14 @@ isel:
 # The datasheet's plots in doc/ from the run folders in DATASHEET_RUNS (BENCH/CORNER under each)
 datasheet:
 	$(PYTHON) tools/datasheet.py $(DATASHEET_RUNS)
+
+# Running carrier at coarse 0, 8 and 16 at every corner, each code from its own steady swing
+running:
+	signoff sim benches/long.toml running --samples 0 --corner typical,slow_cold,fast_hot
+
+# The running bench's 4 ps step against 2 ps at mid code, typical
+running-step:
+	signoff sim benches/long.toml running_step --samples 0 --corner typical
 
 # Each block's shortest bench once at the crossings of the supply, temperature and passive ranges
 crossings:

@@ -514,6 +514,8 @@ Other targets:
 | `make startup` | The startup bench at half its CI step (7.5 ps) at every corner, `benches/long.toml` |
 | `make isel` | Core current, conductance ratio and growing modes at isel 0 to 7 at mid code, every corner (`benches/long.toml`, `meas/isel.py`), recorded in `doc/datasheet.md` |
 | `make datasheet` | Writes the datasheet's plots into `doc/` (`tools/datasheet.py`, which needs matplotlib) from the run folders in DATASHEET_RUNS, default `build/signoff/trimclock/spec`; a plot whose runs are absent is skipped with a message |
+| `make running` | The whole macro at coarse 0, 8 and 16, each code for 250 ns from the recorded steady kick at every corner, printing the running carrier, swing and offsets against coarse 8 (`doc/running_carrier.md`) |
+| `make running-step` | The running bench's 4 ps step against 2 ps at mid code, typical |
 | `make layout` | Draws the fine bank and its unit in Magic into `build/layout`, extracts both with the kit's capacitor cells as devices, and flattens the netlists (`tools/flatten_netlist.py`) |
 | `make layout-png` | Renders the array and the unit from the last `make layout` into `doc/fine_bank_layout.png` and `doc/fine_unit_layout.png` with KLayout |
 | `make drawn-fine` | fine_ac at every corner and fine_mid with its samples on the drawn bank's extraction (`benches/drawn.toml`), outside CI |

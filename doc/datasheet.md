@@ -187,6 +187,25 @@ outputs never step when code_load falls. Note that with ref_clk stopped the outp
 loaded codes only while code_load stays high. A start while code_load is high is ignored, and a
 code_load during a trim ends it with done and fail.
 
+## Running carrier against coarse code
+
+The running macro's carrier moves less with the coarse code than its AC carrier, because the swing
+falls as the tank gets heavier and the large-signal shift falls with it. The model carries that
+shift as -k A^2 with the swing going as the inverse of the tank's loss. At the end codes, at band
+2 and fine 64 (doc/running_carrier.md):
+
+| Corner | Code | Running macro, offset from coarse 8 | Model's running offset | AC offset (model) |
+|---|---|---|---|---|
+| typical | 0 | +1019.8 ppm | +1037.2 ppm | +1098.4 ppm |
+| typical | 16 | -1005.7 ppm | -1019.8 ppm | -1080.4 ppm |
+| slow_cold | 0 | +1054.1 ppm | +1071.0 ppm | +1125.4 ppm |
+| slow_cold | 16 | -1025.0 ppm | -1037.1 ppm | -1088.6 ppm |
+
+The running macro's figures are transients of 250 ns at a 4 ps step (schematic, make running on
+commit 530e028), the model's from run X. fast_hot has not been run. The model's swing falls less
+than the macro's (12 and 15% against 15 and 19% from coarse 0 to 16), so its running offsets lie
+12 to 17 ppm outside the macro's at the end codes.
+
 ## Trimmable resonator window
 
 The window at a corner is the range of resonator errors for which a trim ends with done, no
