@@ -200,6 +200,11 @@ carrier and the model's AC carrier at mid code. The swing goes as the inverse of
 conductance. The controller's bench (`benches/rtl/trim_bench.cpp`) then trims each resonator
 error and reports the final count, one count being 1 ppm.
 
+`make running` (outside CI) runs the whole macro for 250 ns at coarse 0, 8 and 16 and compares
+its running offsets with the model's (doc/running_carrier.md). At typical and slow_cold the
+swing falls by 15 and 19% from coarse 0 to 16, more than the model's 12 and 15%, so the model's
+running offsets lie 12 to 17 ppm outside the macro's at the end codes. fast_hot is not run yet.
+
 The phase noise is an estimate from .noise at the operating point, since ngspice has no periodic
 noise analysis. It is the sum of two terms. The thermal term is the noise current across the
 tank at the carrier (chip side and the resonator's own 4kT Re{Y}), into the impedance at the
