@@ -322,65 +322,73 @@ about that uncertainty (doc/failures/fine_bank_layout.md).
 Only SIGNOFF PASS is signed off, and the macro is not signed off yet. The rows of
 `signoff/trimclock.toml` are from schematic netlists with kit devices, junction areas and
 estimated wire loads, except the controller's rows, which come from its logic benches and the
-stock flow. The rows of `signoff/fine_bank.toml` (fine_span_drawn, lvs_own, drc_own) are from the
-drawn fine bank's extraction, fine_span_drawn with the schematic core. All come from run M, which
-is `.ci/run` on a fresh clone of commit 00ec67d with an empty HOME. Its verdicts were SIGNOFF OPEN
+stock flow, and the model's rows, which come from the Python model on block simulations of the
+schematic. The rows of `signoff/fine_bank.toml` (fine_span_drawn, lvs_own, drc_own) are from the
+drawn fine bank's extraction, fine_span_drawn with the schematic core. All come from run W, which
+is `.ci/run` on a fresh clone of commit 0cf46f5 with an empty HOME. Its verdicts were SIGNOFF OPEN
 for both configurations: every failure is on the pending list, and the faults checks caught all
-four planted faults (three in trimclock, one in fine_bank). Every trimclock figure in the table equals run
-K's (`.ci/run` on 5c613aa, before the layout) to the printed digit.
+five planted faults (four in trimclock, one in fine_bank). Every row's worst figure that run M
+also had (`.ci/run` on 00ec67d) equals run M's to the printed digit, except flow_setup (0.823 ns
+against 0.461 ns; the controller's fail rule changed) and flow_hold (0.116 against 0.115 ns).
+Where a cell gives a range over a corner that run W did not print separately, it is run M's.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | M | met |
-| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | M | pending |
-| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | M | pending |
-| single_mode | exactly 1 | 1 | 1 | 1 | M | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | M | met |
-| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | M | met |
-| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | M | met |
-| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | M | met |
-| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | M | met |
-| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | M | met |
-| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | M | met |
-| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | M | met |
-| fine_span | at least 180 ppm | 223 | 192 | 250 | M | met |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | M | met |
-| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | M | stretch, missed |
-| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | M | met |
-| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | M | met |
-| supply_current | at most 6 mA | 2.48 mA | | | M | met |
-| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | M | met |
-| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | M | met |
-| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | M | met |
-| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | M | met |
-| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | M | met |
-| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | M | met |
-| model_agreement | -10 to 10 ppm | -0.040 to 0.048 | -0.053 to 0.070 | -0.047 to 0.043 | X | met, model and schematic |
-| trim_residual | -3 to 3 ppm | -0.89 to 1.55 | -0.89 to 1.45 | -0.47 to 1.61 | X | met, model with the controller's bench |
-| phase_noise | at most -118 dBc/Hz | -99.86 | -102.65 | -97.55 | Z | pending, model estimate (thermal term alone -125.14 / -126.34 / -123.33) |
-| phase_noise_stretch | at most -126 dBc/Hz | -99.86 | -102.65 | -97.55 | Z | stretch, missed |
-| rtl_bench | 0 failures | 0 of 284 cases and the prescaler | | | Y | met |
-| rtl_reset | 0 unknown outputs | 0 | | | M | met |
-| flow_violations | 0 | 0 | | | M | met |
-| flow_setup | at least 0 ns | 0.461 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | M | met |
-| flow_hold | at least 0 ns | 0.115 ns, worst of both | | | M | met |
-| fine_span_drawn (fine_bank) | at least 180 ppm | 168.9 | 155.7 | 178.0 | M | pending, extracted |
-| lvs_own (own, fine_bank) | 0 mismatches | 0 (bank and unit) | | | M | met, extracted |
-| drc_own (own, fine_bank) | 0 markers | 0 | | | M | met, drawn |
+| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | W | met |
+| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | W | pending |
+| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | W | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | W | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | W | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | W | met |
+| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | W | met |
+| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | W | met |
+| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | W | met |
+| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | W | met |
+| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | W | met |
+| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | W | met |
+| fine_span | at least 180 ppm | 223 | 192 | 250 | W | met |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | W | met |
+| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | W | stretch, missed |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | W | met |
+| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | W | met |
+| supply_current | at most 6 mA | 2.48 mA | | | W | met |
+| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | W | met |
+| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | W | met |
+| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | W | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | W | met |
+| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | W | met |
+| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | W | met |
+| model_agreement | -10 to 10 ppm | -0.053 to 0.070 over the three corners (51 codes) | | | W | met, model and schematic |
+| trim_residual | -3 to 3 ppm | -0.92 to 1.61 | -0.89 to 1.45 | -0.47 to 1.61 | W | met, model with the controller's bench |
+| phase_noise | at most -118 dBc/Hz | -99.86 | -102.65 | -97.55 | W | pending, model estimate (thermal term alone -125.14 / -126.34 / -123.33) |
+| phase_noise_stretch | at most -126 dBc/Hz | -99.86 | -102.65 | -97.55 | W | stretch, missed |
+| rtl_bench | 0 failures | 0 of 284 cases and the prescaler | | | W | met |
+| rtl_reset | 0 unknown outputs | 0 | | | W | met |
+| flow_violations | 0 | 0 | | | W | met |
+| flow_setup | at least 0 ns | 0.823 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | W | met |
+| flow_hold | at least 0 ns | 0.116 ns, worst of both | | | W | met |
+| fine_span_drawn (fine_bank) | at least 180 ppm | 168.9 | 155.7 | 178.0 | W | pending, extracted |
+| lvs_own (own, fine_bank) | 0 mismatches | 0 (bank and unit) | | | W | met, extracted |
+| drc_own (own, fine_bank) | 0 markers | 0 | | | W | met, drawn |
 
-Run M took 33.8 minutes of wall time (2030 s) and 163 CPU-minutes on 8 cores (9,734 s of user
-and 69 s of system time, read by `/usr/bin/time` around `.ci/run`): 3.3 minutes for
-`signoff/fine_bank.toml` (its drawn checks, fine_span_mid at three corners, layout_checks and the
-layout fault), then 25.8 minutes in trimclock's spec check and 4.6 minutes in its faults check.
-That is inside CI's 50 minutes and 350 CPU-minutes, and under the 220 CPU-minutes that would let
-it land within 120 minutes on two cores. Run K, before the layout, took 27.8 minutes and 143
-CPU-minutes.
+Run W took 91.4 minutes of wall time and 520 CPU-minutes on 8 cores (31,051 s of user and
+160 s of system time, read by `/usr/bin/time` around `.ci/run`): 1.2 minutes of pytest, about
+6.5 minutes for `signoff/fine_bank.toml`, 66.3 minutes in trimclock's spec check and 17.6
+minutes in its faults check. That is over CI's budget of 50 minutes and 350 CPU-minutes, and
+the row ci_budget in `signoff/pending` says so. Every bench ran two to three times longer than in
+the budget table's runs on this machine: each tank_ac run took 7 to 10 minutes (2.4 to 2.6
+CPU-minutes in run T), each startup run 28 to 45 (8.9 to 22 in run S), each system run 16 to
+17 (6.1 in run Q), with eight ngspice runs at once; the cause is not known. The new benches'
+runs took 10 to 12 minutes (trim), 2 to 3 (model_check) and under 1 (phase_noise). The logic
+benches came last in the spec check (rtl_bench 56 and the flow 66 minutes after it began), so
+they and the trim fault's reruns set the tail. Run M took 33.8 minutes and 163 CPU-minutes.
 
 The faults check reran gm_ratio with `dac_legs_swapped` at every corner, where 35 of the 51
 ratios fell below 2 (worst 1.49 at slow_cold), and bias_startup with `no_startup_injector`,
 which read 40 us at typical (the loop never started). At fast_hot leakage starts the loop
-without the injector (doc/bias_startup.md). rtl_bench with `coarse_keeps_last` counted 22
-failures. In fine_bank, `m3_island_small` gave 384 of Magic's markers outside the kit cells
+without the injector (doc/bias_startup.md). rtl_bench with `coarse_keeps_last` counted 28
+failures, and trim_residual with `coarse_unit_wide` had 16 of its 62 residuals outside 3 ppm, up
+to 195.5 ppm at slow_cold (all in run W). In fine_bank, `m3_island_small` gave 384 of Magic's markers outside the kit cells
 (drc_own), three for each of the 128 code stacks.
 
 The band rows, the heaviest and lightest tanks, the swing margin, the amplitude drift and
@@ -484,8 +492,10 @@ CPU-minutes, 9.9 minutes of wall time) and signoff sim of rtl_bench and flow tog
 commit (63 CPU-minutes, 21.5 minutes of wall time). The three mismatch tables, swept in 50 ppm
 steps, take 123 of rtl_bench's 284 cases and most of its time.
 
-That is about 270 CPU-minutes with the model's benches and the controller's, against 547 in
-run G and the 220 at which CI would land within 120 minutes on two cores. Run K, with every run sharing the machine, took 143 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
+The table's figures add up to about 270 CPU-minutes with the model's benches and the
+controller's, against 547 in run G and the 220 at which CI would land within 120 minutes on two
+cores. Run W, with every run sharing the machine, took 520 (see Results), and the budget is
+listed as open in `signoff/pending`. Run K, with every run sharing the machine, took 143 CPU-minutes in all. The fine_mid figure was also timed with `farm-bench` on fine_mid at typical without samples, new deck against old
 (ec8d231 against 819bf53, three runs each in turn): medians of 56 s and 367 s of CPU, a ratio
 of 0.165.
 
