@@ -220,11 +220,18 @@ and from there only the coarse and fine ranges of that band are left. The coarse
 it. The edge of the window is therefore the band offset of band 0 or band 4, plus the coarse
 range at that band, plus half the fine span, each taken from the table and not from band 2.
 
-| Corner | Lowest resonator error | Highest resonator error | Run |
-|---|---|---|---|
-| typical | from the model's trim bench, not yet run | | |
-| slow_cold | from the model's trim bench, not yet run | | |
-| fast_hot | from the model's trim bench, not yet run | | |
+| Corner | Lowest resonator error | Highest resonator error | Largest residual inside | Run |
+|---|---|---|---|---|
+| typical | -3600 ppm | +2800 ppm | 1.66 ppm | W1 |
+| slow_cold | -2400 ppm | +4000 ppm | 1.49 ppm | W1 |
+| fast_hot | -5100 ppm | +1400 ppm | 2.33 ppm | W1 |
+
+`make window` (`tools/trim_window.py`) found these by trimming every resonator error from 200 ppm
+beyond each table's reach on either side in 100 ppm steps with the controller's bench, so each
+edge is known to 100 ppm. Every corner covers the specification's -1000 to +1000 ppm with at
+least 400 ppm to spare (fast_hot, high side). The tables are the trim bench's of run W (model
+with the running carrier from the schematic), and like them they carry the model's running
+offsets, which lie 12 to 17 ppm outside the running macro's at the coarse end codes.
 
 ## Plots
 
@@ -274,4 +281,6 @@ Phase noise against offset at the three corners, an estimate from .noise at the 
 | U | signoff sim of startup at slow_cold on commit 0c5ccfe |
 | V | signoff sim of tank_ac at typical on commit 63488d3 |
 | Z | signoff sim of phase_noise at each corner on commit 06b642e |
+| W | `.ci/run` on a fresh clone of commit 0cf46f5, every bench at every corner |
+| W1 | `make window` on the trim bench's tables of run W |
 | X | signoff sim of model_check, trim and phase_noise at each corner on the tree of commit 399d6f8 (trim at typical with a 24 ns transient, at slow_cold and fast_hot with 20 ns) |
