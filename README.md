@@ -200,6 +200,10 @@ carrier and the model's AC carrier at mid code. The swing goes as the inverse of
 conductance. The controller's bench (`benches/rtl/trim_bench.cpp`) then trims each resonator
 error and reports the final count, one count being 1 ppm.
 
+`make window` (outside CI) trims every resonator error over each corner's table in 100 ppm steps:
+the trimmable window is -3600 to +2800 ppm at typical, -2400 to +4000 at slow_cold and -5100 to
++1400 at fast_hot (the trim bench's tables of run W), so every corner covers -1000 to +1000 ppm.
+
 `make running` (outside CI) runs the whole macro for 250 ns at coarse 0, 8 and 16 and compares
 its running offsets with the model's (doc/running_carrier.md). At typical and slow_cold the
 swing falls by 15 and 19% from coarse 0 to 16, more than the model's 12 and 15%, so the model's
