@@ -111,19 +111,18 @@ codes at band 2, fine 64. The start-up time constant is at band 2, coarse 16, fi
 startup bench fits 91.0, 109.3 and 85.6 ns on the schematic (run M); the model's first-order
 value reads about 4% lower.
 
-| Corner | coarse_error_ppm | Least conductance ratio | tau at coarse 16, fine 128 | Swing fall, coarse 0 to 16 | CPU time |
+| Corner | coarse_error_ppm | Least conductance ratio | tau at coarse 16, fine 128 | Swing fall, coarse 0 to 16 | CPU time, banks beside the macro |
 |---|---|---|---|---|---|
 | typical | -0.040 to 0.047 | 2.769 | 87.2 ns | 12.0% | 12.3 min |
 | slow_cold | -0.052 to 0.069 | 2.450 | 105.1 ns | 14.7% | 11.8 min |
 | fast_hot | -0.047 to 0.042 | 2.843 | 82.6 ns | 9.9% | 11.9 min |
 
-The swing fall is the model's, from the loss conductance. It is about twice the 5% seen on the
-running macro, so the running offsets at the end codes differ from the AC offsets by 52 to
-66 ppm in the model (with k from each corner's recorded pair) against about 45 ppm on the
-running macro. The comparison with the running macro at coarse 0, 8 and 16 decides which is
-right.
+The swing fall is the model's, from the loss conductance. The running macro's swing falls more,
+by 15% at typical and 19% at slow_cold (make running, doc/running_carrier.md), not the 5% that
+the plan assumed, so the model's running offsets lie 12 to 17 ppm outside the macro's at the
+coarse end codes. fast_hot has not been run. The model is not tuned to that comparison.
 
 The first version carried both banks beside the macro through every analysis and cost about 12
 CPU-minutes a corner (signoff sim on 195ed38). With the banks alone in their own run, model_check
-took 2.3 CPU-minutes at typical (signoff sim on the commit that split them), with the same
-figures to within 0.001 ppm.
+took 2.3 CPU-minutes at typical (signoff sim on the tree of commit 399d6f8), with the same
+figures to within 0.001 ppm, and 2 to 3 minutes a run in run W (README).
