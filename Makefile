@@ -25,7 +25,7 @@ layout:
 	cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
 	@for f in fine_bank.mag fine_unit.mag fine_bank.gds fine_bank.spice fine_unit.spice; do \
 		test -s $(LAYOUT)/$$f || { echo "layout: $(LAYOUT)/$$f was not written"; exit 1; }; done
-	$(PYTHON) tools/flatten_netlist.py $(LAYOUT)/fine_bank.spice fine_bank $(LAYOUT)/fine_bank.flat.spice --drop-tied
+	$(PYTHON) tools/flatten_netlist.py $(LAYOUT)/fine_bank.spice fine_bank $(LAYOUT)/fine_bank.flat.spice --drop-tied --merge-caps
 	$(PYTHON) tools/flatten_netlist.py $(LAYOUT)/fine_unit.spice fine_unit $(LAYOUT)/fine_unit.flat.spice
 
 # The PNGs of the array and of its unit in doc/, from the GDS of the last `make layout`

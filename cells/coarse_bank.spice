@@ -63,9 +63,6 @@ xband2 vdd vss res_p res_n vbank band2 band_unit side=11.31
 xband3 vdd vss res_p res_n vbank band3 band_unit side=11.93
 
 * FIXED TANK MIM
-* Sized with band units 0 and 1 on, so that mid code lands on the resonator's tuning
-xfixed_p0 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
-xfixed_n0 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
-xfixed_p1 res_p vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
-xfixed_n1 res_n vss sky130_fd_pr__cap_mim_m3_1 w=10.17 l=10.17
+* None. The drawn fine bank's tank wiring loads each tank node with about as much as the four
+* 10.17 um MIMs did, so they were removed and the wiring takes their place in the tank.
 .ends coarse_bank

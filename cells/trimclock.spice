@@ -36,11 +36,12 @@ xstatic vdd vss clk_1g clk_500m static_div2
 xbuffer vdd vss clk_500m clk_out clk_buffer
 
 * WIRE LOAD ESTIMATES
-* Tank nets run along both bank arrays, about 300 um of metal 3 each side.
-cw_res_p res_p vss 20f
-cw_res_n res_n vss 20f
+* The fine bank's extraction holds its own tank and vbank wiring. What is left is the run from
+* the core past the coarse bank to the fine bank's edge, about 150 um of metal 3 each side.
+cw_res_p res_p vss 10f
+cw_res_n res_n vss 10f
 cw_pbias pbias vss 10f
-cw_vbank vbank vss 30f
+cw_vbank vbank vss 10f
 cw_clk_1g clk_1g vss 5f
 cw_clk_500m clk_500m vss 5f
 .ends trimclock

@@ -110,3 +110,41 @@ def test_command_line_writes_one_subcircuit(tmp_path):
     text = out.read_text()
     assert text.count(".subckt") == 1 and ".subckt top vss p c" in text and text.rstrip().endswith(".ends top")
     assert "2 tied dummy devices left out" in text
+
+
+def net_totals(lines):
+    totals = {}
+    for line in lines:
+        tokens = line.split()
+        if tokens[0][0] == "C":
+            for name in tokens[1:3]:
+                totals[name] = totals.get(name, 0.0) + fn.farads(tokens[3])
+    return totals
+
+
+def test_merged_capacitors_keep_every_net_total():
+    _, lines, _ = flat(drop=True)
+    merged = fn.merge_capacitors(lines)
+    assert sum(1 for line in merged if line[0] == "C") < sum(1 for line in lines if line[0] == "C")
+    before, after = net_totals(lines), net_totals(merged)
+    assert before.keys() == after.keys()
+    for name in before:
+        assert after[name] == pytest.approx(before[name], rel=1e-9)
+    assert [line for line in merged if line[0] == "X"] == [line for line in lines if line[0] == "X"]
+
+
+def test_merge_sums_both_orders_of_a_pair():
+    merged = fn.merge_capacitors(["C0 a b 1f", "C1 b a 2.5f", "C2 a c 0.3f", "X3 a b c d nfet"])
+    assert merged[0] == "X3 a b c d nfet"
+    assert merged[1:] == ["C0 a b 3.5f", "C1 a c 0.3f"]
+
+
+@pytest.mark.parametrize("text,value", [("0.5f", 0.5e-15), ("2e-15", 2e-15), ("3fF", 3e-15), ("1.5p", 1.5e-12)])
+def test_farads_reads_units(text, value):
+    assert fn.farads(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("line", ["C0 a b", "C0 a b 1f m=2", "C0 a b one"])
+def test_garbled_capacitors_do_not_merge(line):
+    with pytest.raises((fn.NetlistError, IndexError)):
+        fn.merge_capacitors([line])

@@ -13,7 +13,9 @@ With --drop-tied, a device whose terminals other than its body all sit on one ne
 such are the dummy units' transistors and capacitors, whose every node is tied to vss or vdd.
 Their metal still loads the nets beside them through the extracted coupling capacitors.
 With --devices-only the capacitors are left out too, for a netlist that is matched against the
-schematic.
+schematic. With --merge-caps, capacitors between the same two nets become one of their summed
+value, which keeps every net's capacitance to every other net and cuts the elements that each
+analysis loads by about three times on the fine bank.
 """
 import argparse
 import re
@@ -129,6 +131,36 @@ def flatten(subckts, cell, drop_tied=False, devices_only=False):
     return ports, out, dropped[0]
 
 
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def farads(text):
+    """A SPICE value such as 0.5f or 2e-15 in farads."""
+    value = text.lower()[:-1] if text.lower().endswith("ff") else text.lower()
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([afpnum]?)", value)
+    if not match:
+        raise NetlistError(f"capacitance {text} is not a number")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def merge_capacitors(lines):
+    """One capacitor for each pair of nets, holding the sum of all between them."""
+    totals = {}
+    kept = []
+    for line in lines:
+        tokens = line.split()
+        if tokens[0][0] != "C":
+            kept.append(line)
+            continue
+        if len(tokens) != 4:
+            raise NetlistError(f"capacitor with parameters cannot be merged: {line}")
+        pair = tuple(sorted(tokens[1:3]))
+        totals[pair] = totals.get(pair, 0.0) + farads(tokens[3])
+    merged = [f"C{index} {a} {b} {value * 1e15:.6g}f"
+              for index, ((a, b), value) in enumerate(totals.items())]
+    return kept + merged
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("netlist")
@@ -136,11 +168,14 @@ def main(argv=None):
     ap.add_argument("output")
     ap.add_argument("--drop-tied", action="store_true")
     ap.add_argument("--devices-only", action="store_true")
+    ap.add_argument("--merge-caps", action="store_true")
     args = ap.parse_args(argv)
     try:
         with open(args.netlist) as f:
             subckts = parse(f.read())
         ports, lines, dropped = flatten(subckts, args.cell, args.drop_tied, args.devices_only)
+        if args.merge_caps:
+            lines = merge_capacitors(lines)
     except (OSError, NetlistError) as err:
         print(f"flatten_netlist: {err}", file=sys.stderr)
         return 1
