@@ -6,7 +6,7 @@ DATASHEET_RUNS ?= build/signoff/trimclock/spec
 WINDOW_RUNS ?= build/signoff/trimclock/spec/trim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff layout layout-png drawn-fine sim steady startup isel running running-step crossings datasheet window harness clean
+.PHONY: test pytest signoff layout layout-png sim steady startup isel running running-step crossings datasheet window harness clean
 
 test: pytest signoff
 
@@ -35,25 +35,21 @@ layout-png:
 	klayout -zz -rd gds=$(LAYOUT)/fine_bank.gds -rd cell=fine_unit -rd out=doc/fine_unit_layout.png \
 		-rd width=420 -r tools/render_layout.py
 
-# The fine benches with the drawn bank from its extraction, every corner and the mismatch samples
-drawn-fine: layout
-	signoff sim benches/drawn.toml fine_ac fine_mid
-
 # Whole macro at typical, 100 carrier cycles from the recorded steady state
-sim:
+sim: layout
 	signoff sim $(CONFIG) system --corner typical --samples 0
 
 # Long runs that record each corner's steady swing into benches/steady_state.spice
-steady:
+steady: layout
 	signoff sim benches/long.toml steady --samples 0
 	$(PYTHON) tools/record_steady.py build/signoff/long.sim.steady/spec/steady
 
 # Start-up from a 10 mV kick at every corner at half the step that CI takes
-startup:
+startup: layout
 	signoff sim benches/long.toml startup --samples 0
 
 # Core current, conductance ratio and growing modes at isel 0 to 7, every corner
-isel:
+isel: layout
 	signoff sim benches/long.toml isel --samples 0
 
 # The datasheet's plots in doc/ from the run folders in DATASHEET_RUNS (BENCH/CORNER under each)
@@ -61,15 +57,15 @@ datasheet:
 	$(PYTHON) tools/datasheet.py $(DATASHEET_RUNS)
 
 # Running carrier at coarse 0, 8 and 16 at every corner, each code from its own steady swing
-running:
+running: layout
 	signoff sim benches/long.toml running --samples 0 --corner typical,slow_cold,fast_hot
 
 # The running bench's 4 ps step against 2 ps at mid code, typical
-running-step:
+running-step: layout
 	signoff sim benches/long.toml running_step --samples 0 --corner typical
 
 # Each block's shortest bench once at the crossings of the supply, temperature and passive ranges
-crossings:
+crossings: layout
 	signoff sim benches/crossings.toml tank_ac tank_extra fine_mid pushing bias_start divider --samples 0 \
 		--corner fast_hot_low,slow_cold_low_rc,fast_hot_high_rc
 

@@ -6,6 +6,10 @@ passives, 100 C and 1.89 V. The specification's ranges also allow three crossing
 corners leave out, so we ran each block's shortest bench there once, outside CI, with
 `make crossings` (`benches/crossings.toml`).
 
+Every figure below is from the schematic fine bank with its wire-load estimate and the fixed tank
+MIM of that time. The macro now carries the drawn bank's extraction in place of both, and the
+crossings have not been run again on it.
+
 | Crossing | Devices | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
 | fast_hot_low | ff | 1.71 V | 100 C | low |
