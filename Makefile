@@ -6,7 +6,7 @@ DATASHEET_RUNS ?= build/signoff/trimclock/spec
 WINDOW_RUNS ?= build/signoff/trimclock/spec/trim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test pytest signoff layout layout-png sim steady startup isel running running-step crossings datasheet window harness clean
+.PHONY: test pytest signoff layout layout-png sim steady startup isel running running-step crossings datasheet corners window harness clean
 
 test: pytest signoff
 
@@ -68,6 +68,10 @@ running-step: layout
 crossings: layout
 	signoff sim benches/crossings.toml tank_ac tank_extra fine_mid pushing bias_start divider --samples 0 \
 		--corner fast_hot_low,slow_cold_low_rc,fast_hot_high_rc
+
+# The coarse step's slow_cold over fast_hot ratio from the values of a signoff run
+corners:
+	$(PYTHON) -m meas.corners $(DATASHEET_RUNS)/values.csv
 
 # The trimmable resonator window at each corner from the trim bench's tables in WINDOW_RUNS
 window:
