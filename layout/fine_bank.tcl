@@ -43,7 +43,7 @@ set A 0.79                     ;# device centre from the axis: the two tap rings
 
 # Column buses (d of their centre lines) and the eight code tracks (offset from the axis, m4).
 set D_RES [expr {$XC}]         ;# res_p or res_n on the unit's edge, shared with the mirrored neighbour
-set W_RES 0.2                  ;# narrow: its area then adds little to its fringe, most of its load
+set W_RES 0.14                 ;# narrow: its area then adds little to its fringe, most of its load
 set D_INNER 4.53               ;# inner node, in the inner lane, 0.275 um from the fingers
 set D_VDD 3.5
 set TRACKS {-2.85 -2.15 -1.45 -0.75 0.75 1.45 2.15 2.85}   ;# 0.7 um pitch: 0.35 um of m4 between pads
@@ -114,10 +114,11 @@ proc half {ox oy side dummy} {
         # C0, the inner node: stub from the corner nearest the axis to the inner bus.
         H metal2 $ox $side [expr {$D_INNER - 0.15}] 5.2 [expr {$yc + 1.45}] [expr {$yc + 1.77}]
         # C1 leaves through its centre bar (d 5.705 to 5.975) at the top of the fingers.
-        H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.3}]
         if {[lindex $CAPKIND $k] eq "top" && !$dummy} {
-            H metal2 $ox $side 5.705 $D_RES [expr {$yc + 2.0}] [expr {$yc + 2.3}]
+            H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.14}]
+            H metal2 $ox $side 5.705 $D_RES [expr {$yc + 2.0}] [expr {$yc + 2.14}]
         } else {
+            H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.3}]
             # C1 to vss: via2 up into the plate over it.
             H metal2 $ox $side 5.64 6.04 [expr {$yc + 1.95}] [expr {$yc + 2.35}]
             H via2 $ox $side 5.70 5.98 [expr {$yc + 2.01}] [expr {$yc + 2.29}]
@@ -126,7 +127,9 @@ proc half {ox oy side dummy} {
 
     # COLUMN BUSES (whole unit height, so that units abut into one bus a column)
     # tank bus centred on the unit's edge: the mirrored unit beside draws the other half
-    H metal2 $ox $side [expr {$D_RES - $W_RES / 2}] [expr {$D_RES + $W_RES / 2}] $oy [expr {$oy + $UH}]
+    if {!$dummy} {
+        H metal2 $ox $side [expr {$D_RES - $W_RES / 2}] [expr {$D_RES + $W_RES / 2}] $oy [expr {$oy + $UH}]
+    }
     H metal2 $ox $side [expr {$D_VDD - 0.15}] [expr {$D_VDD + 0.15}] $oy [expr {$oy + $UH}]
     # inner bus, from the lowest cap's stub to the highest
     H metal2 $ox $side [expr {$D_INNER - 0.15}] [expr {$D_INNER + 0.15}] \
@@ -282,27 +285,24 @@ for {set j 0} {$j < $NX} {incr j} {
 }
 
 # TANK LANES: lane k lies on the edge between columns k-1 and k. Odd columns are upright (P on
-# the left), so odd lanes carry res_p and even lanes res_n. Lanes 1 to 17 serve real columns:
-# nine res_p lanes, two of them at the array's edges with one column each, and eight res_n
-# lanes. Lane 0, on the outer edge of the left dummy column, joins res_n as its ninth, with a
-# vss plate drawn beside it where a column would be, so that it sees what an inner lane sees and
-# both tank nodes carry the same bus. Lane 18 is tied to vss under the last dummy's plate.
+# the left), so odd lanes carry res_p and even lanes res_n: nine res_p lanes, two of them at the
+# array's edges with one column each, and eight res_n lanes. Dummy units carry no tank bus, so
+# each lane runs along the real rows only and on through the top dummy row to its strap. The
+# two nodes come out within a few fF of each other without a ninth res_n lane, which only added
+# its own 20 fF to res_n.
+set YTOP [expr {($ROWS + 1) * $UH}]
+for {set k 1} {$k < $NX} {incr k} {
+    set xl [expr {$k * $UW}]
+    set strap [expr {$k % 2 ? $Y_RESP : $Y_RESN}]
+    R metal2 [expr {$xl - $W_RES / 2}] $YTOP [expr {$xl + $W_RES / 2}] [lindex $strap 1]
+    via2_at $xl [expr {([lindex $strap 0] + [lindex $strap 1]) / 2.0}]
+}
+# vss: a plate beside the left dummy column, as far out as a column's, and the sheet of each
+# column joined along the top edge. Magic's extraction of the array moves res_p by about 25 fF
+# and res_n by 17 fF the other way without that plate, although no tank wire lies within 17 um
+# of it, so it stays where the balance was measured.
 set SHOULDER [expr {$LANE / 2}]
 R metal3 [expr {-$SHOULDER - $CP}] 0 [expr {-$SHOULDER}] $HTOT
-for {set k 0} {$k <= $NX} {incr k} {
-    set xl [expr {$k * $UW}]
-    if {$k == $NX} {
-        R metal2 [expr {$xl - 1.3}] 0.85 $xl 1.15
-        via2_at [expr {$xl - 1.2}] 1.0
-    } elseif {$k % 2} {
-        R metal2 [expr {$xl - 0.15}] $HTOT [expr {$xl + 0.15}] [lindex $Y_RESP 1]
-        via2_at $xl [expr {([lindex $Y_RESP 0] + [lindex $Y_RESP 1]) / 2.0}]
-    } else {
-        R metal2 [expr {$xl - 0.15}] $HTOT [expr {$xl + 0.15}] [lindex $Y_RESN 1]
-        via2_at $xl [expr {([lindex $Y_RESN 0] + [lindex $Y_RESN 1]) / 2.0}]
-    }
-}
-# vss: the sheet of each column and the plate beside lane 0 joined along the top edge
 R metal3 [expr {-$SHOULDER - $CP}] $HTOT [expr {$WTOT + 0.5}] [expr {$HTOT + 0.4}]
 
 # CODE TRACKS AND STACKS: track t of column j serves the unit in row t of that column.
