@@ -14,7 +14,10 @@
 # strip between the two cap columns carries the same sheet, so the code tracks on m4 are shielded
 # from every tank and inner node. Only a slot at the code bar lets each unit's code stack through.
 # The tank bus lies on the unit's edge in a lane with no m3 over it; columns are mirrored in
-# pairs, so that each lane serves the two columns beside it.
+# pairs, so that each lane serves the two columns beside it. Dummy units carry no tank bus.
+# Magic's extraction gives every um of m2 about 86 aF to vss (mostly its edge fringe, whatever
+# the width), and a stub under the plates about 130 aF, so the tank wiring is counted in length:
+# 0.14 um buses and stubs, no bus below the real rows or in the dummy columns.
 
 set cap sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
@@ -43,7 +46,7 @@ set A 0.79                     ;# device centre from the axis: the two tap rings
 
 # Column buses (d of their centre lines) and the eight code tracks (offset from the axis, m4).
 set D_RES [expr {$XC}]         ;# res_p or res_n on the unit's edge, shared with the mirrored neighbour
-set W_RES 0.14                 ;# narrow: its area then adds little to its fringe, most of its load
+set W_RES 0.14                 ;# minimum m2: its fringe, not its area, is most of its load
 set D_INNER 4.53               ;# inner node, in the inner lane, 0.275 um from the fingers
 set D_VDD 3.5
 set TRACKS {-2.85 -2.15 -1.45 -0.75 0.75 1.45 2.15 2.85}   ;# 0.7 um pitch: 0.35 um of m4 between pads
