@@ -34,8 +34,9 @@ grep ' result=fail' "$build/selftest.log" || true
 echo "checker self-test: $selftest_failures failures"
 
 # RUNS
-# Three runs at a time, each on one table with its resonator errors; every run ends with a
-# summary line. The mismatch tables are swept in 50 ppm steps, so the crossing falls at many
+# Six runs at a time, each on one table with its resonator errors; every run ends with a
+# summary line. signoff starts the logic benches after its analog runs, beside the flow's two
+# cores only, so the runs would otherwise set the tail of CI. The mismatch tables are swept in 50 ppm steps, so the crossing falls at many
 # places between two fine codes.
 runs=(
   "typical sweep,unreachable,boundary,control,selfcheck -1000:1000:100"
@@ -55,7 +56,7 @@ run_one() {
 pids=()
 for run in "${runs[@]}"; do
   read -r corner groups errors <<<"$run"
-  if (( ${#pids[@]} == 3 )); then
+  if (( ${#pids[@]} == 6 )); then
     wait "${pids[0]}"
     pids=("${pids[@]:1}")
   fi
