@@ -1,12 +1,10 @@
 fine_ac: carrier at every fine code for coarse 0, 8 and 16, span at every coarse code
-* Each coarse code takes the macro's 2x2 tank impedance at fine 0 and adds the change of one
-* copy of the fine unit for every code line, since the corners carry no mismatch and every unit
-* sees the same nodes. The copy is driven on res_p and on res_n in both states during the first
-* four wide sweeps. At coarse 0, 8 and 16 the macro also runs at fine 128 itself, which checks
-* the sum against the whole bank switched in the macro.
+* Each coarse code takes the macro's 2x2 tank impedance at fine 0, and the post adds the change of
+* the fine bank alone at every code (model.alone, benches/fine_alone_run.spice) at the op printed
+* into fine_op. At coarse 0, 8 and 16 the macro also runs at fine 128 itself, which checks the
+* sum against the whole bank switched in the macro.
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/resonator.spice
-.include $ROOT/benches/unit_copy.spice
 xres res_p res_n bvd
 iprobe res_n res_p dc 0 ac 1
 iside 0 res_p dc 0 ac 0
@@ -24,10 +22,6 @@ let c = 0
 let i = 0
 let j = 0
 let full = 0
-let bank = 0
-let supply = 0
-let tank_p = 0
-let tank_n = 0
 let fcenter = 0
 let fa = 0
 let fb = 0
@@ -44,16 +38,9 @@ while i < 128
   let i = i + 1
 end
 
-* COPY AT THE MACRO'S OPERATING POINT
+* OPERATING POINT FOR THE BANK ALONE
 op
-let bank = v(xdut.vbank)
-let supply = v(vdd)
-let tank_p = v(res_p)
-let tank_n = v(res_n)
-alter vcopy_bank dc = $&bank
-alter vcopy_supply dc = $&supply
-alter vcopy_p dc = $&tank_p
-alter vcopy_n dc = $&tank_n
+print v(xdut.vbank) v(vdd) v(res_p) v(res_n) > fine_op
 
 let c = 0
 while c <= 16
@@ -62,25 +49,9 @@ while c <= 16
     alter vcoarse$&j dc = $&hi
   end
 
-  * COPY STATE FOR THE WIDE SWEEP
-  if c = 1
-    alter vcopy_p acmag = 0
-    alter vcopy_n acmag = 1
-  end
-  if c = 2
-    alter vcopy_code dc = $&hi
-    alter vcopy_p acmag = 1
-    alter vcopy_n acmag = 0
-  end
-  if c = 3
-    alter vcopy_p acmag = 0
-    alter vcopy_n acmag = 1
-  end
-
   alter iprobe acmag = 1
   alter iside acmag = 0
   ac lin 201 1.9e9 2.1e9
-  wrdata fine_wide_$&c all
   let yim = imag(1/v(res_p,res_n))
   meas ac fest when yim=0 rise=1
   let fcenter = fest

@@ -1,11 +1,11 @@
-"""Carrier at every fine code from the macro at one code and the change of each unit.
+"""Carrier at every fine code from the macro at fine 0 and the fine bank alone at every code.
 
 The macro's tank terminals (res_p, res_n) are a 2-port. Its impedance Z0 comes from two
-analyses: 1 A into res_p and out of res_n (diff), and 1 A into res_p alone (side). Each unit
-adds a 2x2 admittance across the same terminals, read from a copy of the unit driven on res_p
-and on res_n, in both states of its code. Code n turns on units 0 to n-1, so
+analyses: 1 A into res_p and out of res_n (diff), and 1 A into res_p alone (side). The fine bank
+alone gives its own 2x2 admittance Yb(n) across the same terminals at every thermometer code n
+(lines 0 to n-1 high), so
 
-    Y(n) = inv(Z0) + sum over i < n of (Y_on,i - Y_off,i)
+    Y(n) = inv(Z0) + Yb(n) - Yb(0)
 
 and the tank admittance is 1 / (e' inv(Y(n)) e) with e = (1, -1).
 """
@@ -16,6 +16,7 @@ from . import carrier
 from .spicedata import DataError, read_columns
 
 DIFF = np.array([1.0, -1.0])
+BANK_VECTORS = ("y_1_1", "y_1_2", "y_2_1", "y_2_2")  # port 1 is res_p, port 2 res_n
 
 
 def read_named(path):
@@ -55,7 +56,7 @@ def vector(vectors, name, path):
 
 
 def resample(frequency, values, at):
-    """Local cubic through the four nearest points, for smooth unit admittances."""
+    """Local cubic through the four nearest points, for smooth bank admittances."""
     frequency = np.asarray(frequency, dtype=float)
     values = np.asarray(values)
     at = np.asarray(at, dtype=float)
@@ -84,26 +85,26 @@ def macro_impedance(v_diff, v_side):
     return z
 
 
-def unit_admittance(drive_p, drive_n):
-    """Y of each unit at each frequency from its sense currents [Ip, In] under each drive.
+def bank_admittances(folder, codes):
+    """The bank alone's 2x2 admittance at codes 0 to codes-1 from its files fine_alone_<code>.
 
-    drive_p and drive_n have the shape (units, frequencies, 2).
+    Returns the frequencies and an array of shape (codes, frequencies, 2, 2).
     """
-    drive_p = np.asarray(drive_p)
-    drive_n = np.asarray(drive_n)
-    y = np.empty(drive_p.shape[:2] + (2, 2), dtype=complex)
-    y[:, :, :, 0] = drive_p
-    y[:, :, :, 1] = drive_n
-    return y
+    grid, first = read_named(folder / "fine_alone_0")
+    runs = [first] + [read_on_grid(folder / f"fine_alone_{code}", grid) for code in range(1, codes)]
+    y = np.stack([np.stack([vector(vectors, name, f"fine_alone_{code}") for name in BANK_VECTORS], axis=-1)
+                  for code, vectors in enumerate(runs)])
+    return grid, y.reshape(codes, len(grid), 2, 2)
 
 
-def unit_steps(off_p, off_n, on_p, on_n):
-    """Change of each unit's Y from off to on, from its sense currents under the four runs."""
-    return unit_admittance(on_p, on_n) - unit_admittance(off_p, off_n)
+def code_steps(frequency, admittances, grid):
+    """Change of the bank's admittance from each code to the next, on the macro's grid."""
+    on_grid = resample(frequency, np.moveaxis(admittances, 0, 1), grid)
+    return np.diff(np.moveaxis(on_grid, 1, 0), axis=0)
 
 
 def tank_admittances(z0, steps):
-    """Tank admittance at every code, from Z0 and each unit's change (units, frequencies, 2, 2)."""
+    """Tank admittance at every code, from Z0 and each code's change (codes - 1, frequencies, 2, 2)."""
     y0 = np.linalg.inv(z0)
     total = np.concatenate([np.zeros((1,) + y0.shape, dtype=complex), np.cumsum(steps, axis=0)])
     z = np.linalg.inv(y0[np.newaxis] + total)
@@ -114,13 +115,6 @@ def carriers(frequency, z0, steps):
     """Carrier at codes 0 to len(steps); each must lie inside the sweep."""
     return [carrier.carrier(frequency, y, frequency[0], frequency[-1])
             for y in tank_admittances(z0, steps)]
-
-
-def copy_currents(vectors, units, path):
-    """Sense currents [Ip, In] of each copy, shape (units, frequencies, 2)."""
-    return np.stack([np.stack([vector(vectors, f"vsense_p{unit}#branch", path),
-                               vector(vectors, f"vsense_n{unit}#branch", path)], axis=-1)
-                     for unit in range(units)])
 
 
 def tank_voltages(vectors, path):

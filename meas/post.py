@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from model import alone
+from model.resonator import ModelError
+
 from . import carrier, cli, clock, envelope, fine
 from .spicedata import DataError, read_tran, tank_admittance
 
@@ -66,27 +69,23 @@ def tank_extra(folder):
         emit("band_step_ppm", step)
 
 
-def unit_step(folder):
-    """Change of one unit's 2x2 admittance from off to on, over the wide sweep."""
-    wide, first = fine.read_named(folder / "fine_wide_0")
-    runs = [first] + [fine.read_on_grid(folder / f"fine_wide_{code}", wide) for code in (1, 2, 3)]
-    currents = [fine.copy_currents(vectors, 1, f"fine_wide_{code}") for code, vectors in enumerate(runs)]
-    return wide, fine.unit_steps(*currents)[0]
+def fine_bank_alone(folder):
+    """The extracted fine bank alone at every code, at the corner, sample and op of the deck's run."""
+    return fine.bank_admittances(alone.run(folder, alone.FINE_BANK), FINE_CODES)
 
 
-def fine_codes(folder, coarse, wide, step):
+def fine_codes(folder, coarse, bank):
     grid, diff = fine.read_named(folder / f"fine_diff_{coarse}")
     side = fine.read_on_grid(folder / f"fine_side_{coarse}", grid)
     z0 = fine.macro_impedance(fine.tank_voltages(diff, f"fine_diff_{coarse}"),
                               fine.tank_voltages(side, f"fine_side_{coarse}"))
-    steps = np.broadcast_to(fine.resample(wide, step, grid), (FINE_CODES - 1,) + z0.shape)
-    return grid, fine.carriers(grid, z0, steps)
+    return grid, fine.carriers(grid, z0, fine.code_steps(*bank, grid))
 
 
 def fine_ac(folder):
-    wide, step = unit_step(folder)
+    bank = fine_bank_alone(folder)
     for coarse in range(COARSE_CODES):
-        grid, frequencies = fine_codes(folder, coarse, wide, step)
+        grid, frequencies = fine_codes(folder, coarse, bank)
         emit("fine_span_ppm", (frequencies[0] - frequencies[128]) / frequencies[0] * 1e6)
         if coarse not in (0, 8, 16):
             continue
@@ -99,14 +98,7 @@ def fine_ac(folder):
 
 
 def fine_mid(folder):
-    # Copies off under the diff and side probes, then on, each driven on res_p and on res_n.
-    names = ("diff_off_p", "side_off_n", "side_on_p", "side_on_n")
-    grid, first = fine.read_named(folder / f"fine_{names[0]}")
-    runs = dict(zip(names, [first] + [fine.read_on_grid(folder / f"fine_{name}", grid) for name in names[1:]]))
-    z0 = fine.macro_impedance(fine.tank_voltages(runs["diff_off_p"], "fine_diff_off_p"),
-                              fine.tank_voltages(runs["side_off_n"], "fine_side_off_n"))
-    steps = fine.unit_steps(*[fine.copy_currents(runs[name], FINE_CODES - 1, f"fine_{name}") for name in names])
-    frequencies = fine.carriers(grid, z0, steps)
+    _, frequencies = fine_codes(folder, 8, fine_bank_alone(folder))
     for step in carrier.steps_ppm(frequencies, frequencies[64]):
         emit("fine_step_ppm", step)
     emit("fine_span_ppm", (frequencies[0] - frequencies[128]) / frequencies[0] * 1e6)
@@ -257,7 +249,8 @@ BENCHES = {
 
 
 def main(argv):
-    return cli.main(argv, BENCHES, (DataError, carrier.CarrierError, envelope.EnvelopeError, clock.ClockError),
+    return cli.main(argv, BENCHES,
+                    (DataError, carrier.CarrierError, envelope.EnvelopeError, clock.ClockError, ModelError),
                     "meas.post")
 
 

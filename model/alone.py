@@ -4,16 +4,35 @@ Each analysis of the macro repeats a set-up that grows as its transistors times 
 the fine bank beside the macro made every AC about eight times slower, so the banks get their own
 ngspice run. It takes the models, corner, seed and cells of the deck's own run (run.sp up to its
 cells include), so a mismatch sample or a planted fault reaches the banks as it reaches the macro.
+
+Under mismatch the banks alone draw from the run's own seed, but ngspice deals its random values
+to the devices in netlist order, so they draw other values than the same devices in the macro.
+A bank alone is then another sample of the same statistics, not a copy of the macro's bank.
 """
 
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from .resonator import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDER = "banks_alone"
+
+
+@dataclass(frozen=True)
+class Circuit:
+    name: str  # its folder in the run folder, and its end marker
+    title: str
+    operating_point: str  # the file into which the deck printed the macro's op
+    benches: tuple  # files under benches/, included in this order
+
+
+BANKS = Circuit("banks_alone", "banks alone: coarse and fine banks at the macro's operating point", "model_op",
+                ("banks_alone.spice", "banks_alone_run.spice"))
+FINE_BANK = Circuit("fine_alone", "fine bank alone: every fine code at the macro's operating point", "fine_op",
+                    ("fine_alone.spice", "fine_alone_run.spice"))
+
 OPERATING_POINT = {"v(xdut.vbank)": "alone_bank", "v(vdd)": "alone_supply",
                    "v(res_p)": "alone_tank_p", "v(res_n)": "alone_tank_n"}
 # The lines of signoff's own ngspice start-up that the kit's models and one thread need
@@ -22,7 +41,7 @@ VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def operating_point(path):
-    """Parameters of the banks alone from the macro's op printed into model_op."""
+    """Parameters of the banks alone from the macro's op printed into a file by the deck."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -55,26 +74,26 @@ def header(run_deck):
     return lines[1:ends[0]] + [f".include {cells}"]
 
 
-def deck(run_deck, values):
+def deck(run_deck, values, circuit=BANKS):
     parameters = " ".join(f"{name}={value:.9g}" for name, value in sorted(values.items()))
-    return "\n".join(["banks alone: coarse and fine banks at the macro's operating point"]
+    return "\n".join([circuit.title]
                      + header(run_deck)
-                     + [f".param {parameters}",
-                        f".include {ROOT / 'benches/banks_alone.spice'}",
-                        f".include {ROOT / 'benches/banks_alone_run.spice'}",
-                        ".end", ""])
+                     + [f".param {parameters}"]
+                     + [f".include {ROOT / 'benches' / name}" for name in circuit.benches]
+                     + [".end", ""])
 
 
-def run(folder):
-    """Run the banks alone for the deck's run in folder; returns the folder of their files."""
+def run(folder, circuit=BANKS):
+    """Run a circuit alone for the deck's run in folder; returns the folder of its files."""
     folder = Path(folder)
-    work = folder / FOLDER
+    work = folder / circuit.name
     work.mkdir(exist_ok=True)
     (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (work / "alone.sp").write_text(deck(folder / "run.sp", operating_point(folder / "model_op")))
+    values = operating_point(folder / circuit.operating_point)
+    (work / "alone.sp").write_text(deck(folder / "run.sp", values, circuit))
     with open(work / "alone.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     text = (work / "alone.log").read_text()
-    if result.returncode != 0 or "banks_alone_done = 1" not in text or re.search(r"^Error", text, re.M):
-        raise ModelError(f"the banks alone did not run, see {work / 'alone.log'}")
+    if result.returncode != 0 or f"{circuit.name}_done = 1" not in text or re.search(r"^Error", text, re.M):
+        raise ModelError(f"{circuit.name} did not run, see {work / 'alone.log'}")
     return work

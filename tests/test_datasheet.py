@@ -114,8 +114,8 @@ def test_garbled_table_in_a_run_fails_the_generator(tmp_path, capsys):
 
 def test_fine_ac_run_missing_a_file_fails(tmp_path):
     run = tmp_path / "fine_ac" / "typical"
-    run.mkdir(parents=True)
-    (run / "fine_wide_0").write_text("frequency a a\n1 2 3\n")
+    (run / "fine_alone").mkdir(parents=True)
+    (run / "fine_alone" / "fine_alone_0").write_text("frequency y_1_1 y_1_1\n1 2 3\n")
     with pytest.raises(DataError):
         datasheet.fine_steps(run)
 

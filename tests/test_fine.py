@@ -50,14 +50,32 @@ def expected(codes, unit=UNIT):
     return np.array([root(CHIP + (SHUNT + n * unit) / 2) for n in codes])
 
 
-def unit_currents(frequency, units, state_capacitance, drive):
+def bank_folder(folder, unit_capacitance, codes=129, across=0.0):
+    """Files of the bank alone: each unit on adds its capacitance from each node to ground, and
+    across adds a fixed capacitance from res_p to res_n at every code."""
+    frequency = np.linspace(1.96e9, 2.04e9, 9)
     omega = 2 * np.pi * frequency
-    currents = {}
-    for unit in range(units):
-        c = state_capacitance(unit)
-        currents[f"vsense_p{unit}#branch"] = 1j * omega * c if drive == "p" else 0 * frequency
-        currents[f"vsense_n{unit}#branch"] = 1j * omega * c if drive == "n" else 0 * frequency
-    return currents
+    for code in range(codes):
+        shunt = 1j * omega * (1e-12 + sum(unit_capacitance(unit) for unit in range(code)))
+        bridge = 1j * omega * across
+        write_named(folder / f"fine_alone_{code}", frequency,
+                    {"y_1_1": shunt + bridge, "y_1_2": -bridge, "y_2_1": -bridge, "y_2_2": shunt + bridge})
+    return folder
+
+
+@pytest.fixture
+def bank_run(tmp_path, monkeypatch):
+    """Stands in for the ngspice run of the bank alone, which returns the folder of its files."""
+    bank = tmp_path / "fine_alone"
+    bank.mkdir()
+    runs = []
+
+    def run(folder, circuit):
+        runs.append(circuit)
+        return bank
+
+    monkeypatch.setattr(post.alone, "run", run)
+    return bank, runs
 
 
 def test_carriers_of_equal_units_match_the_bvd_root():
@@ -104,69 +122,115 @@ def test_resample_is_exact_on_a_cubic_and_refuses_to_extrapolate():
         fine.resample(frequency, values, np.array([2.2e9]))
 
 
-def mid_folder(folder, unit_capacitance):
+def test_bank_admittances_keep_the_port_order(tmp_path):
+    frequency = np.linspace(1.96e9, 2.04e9, 9)
+    for code in range(3):
+        write_named(tmp_path / f"fine_alone_{code}", frequency,
+                    {"y_1_1": 1 + code + 0 * frequency, "y_1_2": 2j + 0 * frequency,
+                     "y_2_1": 3 + 0 * frequency, "y_2_2": 4j + 0 * frequency})
+    grid, y = fine.bank_admittances(tmp_path, 3)
+    assert np.array_equal(grid, frequency)
+    assert y.shape == (3, 9, 2, 2)
+    assert y[2, 4] == pytest.approx(np.array([[3, 2j], [3, 4j]]))
+
+
+def test_code_steps_are_the_change_from_each_code_to_the_next():
+    frequency = np.linspace(1.96e9, 2.04e9, 9)
+    omega = 2 * np.pi * frequency
+    capacitance = np.array([1e-12, 1.5e-12, 1.6e-12])
+    y = np.zeros((3, 9, 2, 2), dtype=complex)
+    y[:, :, 0, 0] = 1e-5 + 1j * omega[np.newaxis] * capacitance[:, np.newaxis]
+    grid = np.linspace(1.999e9, 2.0e9, 11)
+    steps = fine.code_steps(frequency, y, grid)
+    assert steps.shape == (2, 11, 2, 2)
+    assert steps[:, :, 0, 0] == pytest.approx(1j * 2 * np.pi * grid[np.newaxis] * np.diff(capacitance)[:, np.newaxis],
+                                              rel=1e-9)
+    assert np.all(steps[:, :, 1, 0] == 0)
+    with pytest.raises(DataError):
+        fine.code_steps(frequency, y, np.array([2.05e9]))
+
+
+def mid_folder(folder):
     centre = expected([0])[0]
     frequency = np.linspace(centre - 0.9e6, centre + 0.1e6, 101)
     diff, side = probes(frequency, macro(frequency))
-    tank = lambda v: {"res_p": v[:, 0], "res_n": v[:, 1]}
-    off = lambda unit: 1e-15
-    on = lambda unit: 1e-15 + unit_capacitance(unit)
-    write_named(folder / "fine_diff_off_p", frequency, {**tank(diff), **unit_currents(frequency, 128, off, "p")})
-    write_named(folder / "fine_side_off_n", frequency, {**tank(side), **unit_currents(frequency, 128, off, "n")})
-    write_named(folder / "fine_side_on_n", frequency, {**tank(side), **unit_currents(frequency, 128, on, "n")})
-    write_named(folder / "fine_side_on_p", frequency, {**tank(side), **unit_currents(frequency, 128, on, "p")})
+    write_named(folder / "fine_diff_8", frequency, {"res_p": diff[:, 0], "res_n": diff[:, 1]})
+    write_named(folder / "fine_side_8", frequency, {"res_p": side[:, 0], "res_n": side[:, 1]})
 
 
-def test_fine_mid_steps_follow_each_unit_in_code_order(tmp_path, capsys):
+def test_fine_mid_steps_follow_each_code_of_the_bank_alone(tmp_path, bank_run, capsys):
     # Unit 100 is twice the others, so step 100 is twice the rest, wherever it falls.
-    mid_folder(tmp_path, lambda unit: 2 * UNIT if unit == 100 else UNIT)
+    bank, runs = bank_run
+    mid_folder(tmp_path)
+    bank_folder(bank, lambda unit: 2 * UNIT if unit == 100 else UNIT)
     assert post.main(["post", "fine_mid", str(tmp_path)]) == 0
-    steps = figures(capsys)["fine_step_ppm"]
+    assert runs == [post.alone.FINE_BANK]
+    got = figures(capsys)
+    steps = got["fine_step_ppm"]
     assert len(steps) == 128
     assert steps[100] == pytest.approx(2 * steps[99], rel=0.01)
     assert steps[3] == pytest.approx(carrier_steps(expected(range(129)))[3], rel=1e-3)
+    # Unit 100 counts twice, so code 128 holds 129 units.
+    f0, f128 = expected([0, 129])
+    assert got["fine_span_ppm"][0] == pytest.approx((f0 - f128) / f0 * 1e6, rel=1e-3)
 
 
-def test_fine_mid_with_the_large_unit_first(tmp_path, capsys):
-    mid_folder(tmp_path, lambda unit: 2 * UNIT if unit == 0 else UNIT)
+def test_fine_mid_with_the_large_unit_first(tmp_path, bank_run, capsys):
+    bank, _ = bank_run
+    mid_folder(tmp_path)
+    bank_folder(bank, lambda unit: 2 * UNIT if unit == 0 else UNIT)
     assert post.main(["post", "fine_mid", str(tmp_path)]) == 0
     steps = figures(capsys)["fine_step_ppm"]
     assert steps[0] == pytest.approx(2 * steps[1], rel=0.01)
 
 
-def test_fine_mid_missing_or_garbled_files_fail(tmp_path):
-    mid_folder(tmp_path, lambda unit: UNIT)
-    (tmp_path / "fine_side_on_p").unlink()
+def test_fixed_coupling_across_the_bank_moves_no_step(tmp_path, bank_run, capsys):
+    bank, _ = bank_run
+    mid_folder(tmp_path)
+    bank_folder(bank, lambda unit: UNIT)
+    assert post.main(["post", "fine_mid", str(tmp_path)]) == 0
+    plain = figures(capsys)["fine_step_ppm"]
+    bank_folder(bank, lambda unit: UNIT, across=50e-15)
+    assert post.main(["post", "fine_mid", str(tmp_path)]) == 0
+    assert figures(capsys)["fine_step_ppm"] == pytest.approx(plain, abs=1e-9)
+
+
+def test_fine_mid_missing_or_garbled_files_fail(tmp_path, bank_run):
+    bank, _ = bank_run
+    mid_folder(tmp_path)
+    bank_folder(bank, lambda unit: UNIT)
+    (bank / "fine_alone_128").unlink()
     assert post.main(["post", "fine_mid", str(tmp_path)]) == 1
-    mid_folder(tmp_path, lambda unit: UNIT)
-    text = (tmp_path / "fine_side_on_n").read_text().splitlines()
-    (tmp_path / "fine_side_on_n").write_text("\n".join(text[:1] + ["1 2 x"] + text[2:]))
+    bank_folder(bank, lambda unit: UNIT)
+    text = (bank / "fine_alone_7").read_text().splitlines()
+    (bank / "fine_alone_7").write_text("\n".join(text[:1] + ["1 2 x"] + text[2:]))
     assert post.main(["post", "fine_mid", str(tmp_path)]) == 1
-    mid_folder(tmp_path, lambda unit: UNIT)
-    text = (tmp_path / "fine_diff_off_p").read_text().splitlines()
-    (tmp_path / "fine_diff_off_p").write_text("\n".join(text[1:]))
+    bank_folder(bank, lambda unit: UNIT)
+    (tmp_path / "fine_side_8").unlink()
     assert post.main(["post", "fine_mid", str(tmp_path)]) == 1
 
 
-def test_fine_mid_refuses_a_unit_copy_that_is_not_there(tmp_path):
-    mid_folder(tmp_path, lambda unit: UNIT)
-    path = tmp_path / "fine_side_on_n"
-    text = path.read_text().splitlines()
-    header = text[0].split()
-    keep = [i for i in range(len(header)) if header[i] != "vsense_n127#branch"]
-    rows = [" ".join(line.split()[i] for i in keep) for line in text[1:]]
-    path.write_text("\n".join([" ".join(header[i] for i in keep)] + rows))
+def test_fine_mid_refuses_a_bank_file_off_the_grid_or_without_a_port(tmp_path, bank_run):
+    bank, _ = bank_run
+    mid_folder(tmp_path)
+    bank_folder(bank, lambda unit: UNIT)
+    frequency = np.linspace(1.96e9, 2.04e9, 10)
+    write_named(bank / "fine_alone_5", frequency, {name: 0 * frequency for name in fine.BANK_VECTORS})
+    assert post.main(["post", "fine_mid", str(tmp_path)]) == 1
+    bank_folder(bank, lambda unit: UNIT)
+    frequency = np.linspace(1.96e9, 2.04e9, 9)
+    write_named(bank / "fine_alone_5", frequency, {name: 0 * frequency for name in fine.BANK_VECTORS[:3]})
     assert post.main(["post", "fine_mid", str(tmp_path)]) == 1
 
 
-def ac_folder(folder, unit=UNIT, coarse_capacitance=15e-15):
-    wide = np.linspace(1.9e9, 2.1e9, 201)
+def test_fine_mid_without_the_macro_op_fails(tmp_path):
+    # The real run of the bank alone: it needs the op that the deck prints into fine_op.
+    mid_folder(tmp_path)
+    assert post.main(["post", "fine_mid", str(tmp_path)]) == 1
+
+
+def ac_folder(folder, coarse_capacitance=15e-15):
     tank = lambda v: {"res_p": v[:, 0], "res_n": v[:, 1]}
-    states = (("p", 0), ("n", 0), ("p", unit), ("n", unit))
-    for code, (drive, extra) in enumerate(states):
-        diff, _ = probes(wide, macro(wide))
-        write_named(folder / f"fine_wide_{code}", wide,
-                    {**tank(diff), **unit_currents(wide, 1, lambda u: 1e-15 + extra, drive)})
     for code in range(17):
         c = CHIP + code * coarse_capacitance
         centre = parallel_frequency(c + SHUNT / 2)
@@ -182,9 +246,12 @@ def ac_folder(folder, unit=UNIT, coarse_capacitance=15e-15):
             write_named(folder / f"fine_full_{code}", frequency, tank(full))
 
 
-def test_fine_ac_steps_spans_and_the_check_against_the_whole_bank(tmp_path, capsys):
+def test_fine_ac_steps_spans_and_the_check_against_the_whole_bank(tmp_path, bank_run, capsys):
+    bank, runs = bank_run
     ac_folder(tmp_path)
+    bank_folder(bank, lambda unit: UNIT)
     assert post.main(["post", "fine_ac", str(tmp_path)]) == 0
+    assert runs == [post.alone.FINE_BANK]
     got = figures(capsys)
     assert len(got["fine_step_ppm"]) == 3 * 128
     assert len(got["fine_span_ppm"]) == 17
@@ -195,14 +262,19 @@ def test_fine_ac_steps_spans_and_the_check_against_the_whole_bank(tmp_path, caps
     assert got["fine_span_ppm"][16] < got["fine_span_ppm"][0]
 
 
-def test_fine_ac_check_sees_a_bank_that_differs_from_its_copy(tmp_path, capsys):
-    ac_folder(tmp_path, unit=1.1 * UNIT)
+@pytest.mark.parametrize("scale, sign", [(1.1, -1), (0.9, 1)])
+def test_fine_ac_check_sees_a_bank_alone_that_differs_from_the_macro(tmp_path, bank_run, capsys, scale, sign):
+    bank, _ = bank_run
+    ac_folder(tmp_path)
+    bank_folder(bank, lambda unit: scale * UNIT)
     assert post.main(["post", "fine_ac", str(tmp_path)]) == 0
     errors = figures(capsys)["fine_sum_error_ppm"]
-    assert min(errors) < -10
+    assert min(sign * e for e in errors) > 10
 
 
-def test_fine_ac_missing_copy_run_fails(tmp_path):
+def test_fine_ac_missing_macro_run_fails(tmp_path, bank_run):
+    bank, _ = bank_run
     ac_folder(tmp_path)
-    (tmp_path / "fine_wide_3").unlink()
+    bank_folder(bank, lambda unit: UNIT)
+    (tmp_path / "fine_full_16").unlink()
     assert post.main(["post", "fine_ac", str(tmp_path)]) == 1

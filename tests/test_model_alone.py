@@ -70,3 +70,36 @@ def test_deck_sets_the_operating_point_as_parameters(tmp_path):
     assert ".param alone_bank=0.776492101 alone_supply=1.79884029 alone_tank_n=0.703083315 alone_tank_p=0.703083315" in text
     assert text.splitlines()[0].startswith("banks alone")
     assert text.rstrip().endswith(".end")
+
+
+def test_fine_bank_deck_takes_its_own_title_and_files(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "fine_op").write_text(OP)
+    text = alone.deck(tmp_path / "run.sp", alone.operating_point(tmp_path / "fine_op"), alone.FINE_BANK)
+    lines = text.splitlines()
+    assert lines[0].startswith("fine bank alone")
+    assert lines[-2:] == [f".include {alone.ROOT / 'benches/fine_alone_run.spice'}", ".end"]
+    includes = [line for line in lines if line.startswith(".include") and "benches" in line]
+    assert includes == [f".include {alone.ROOT / 'benches/fine_alone.spice'}",
+                        f".include {alone.ROOT / 'benches/fine_alone_run.spice'}"]
+    assert ".option seed=1 reltol=1e-4 klu noopiter" in lines
+    assert not any("banks_alone" in line for line in lines)
+
+
+def test_run_needs_the_operating_point_of_its_own_circuit(tmp_path):
+    # A model_op does not stand in for the fine benches' fine_op.
+    (tmp_path / "run.sp").write_text(RUN)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "model_op").write_text(OP)
+    with pytest.raises(ModelError, match="fine_op"):
+        alone.run(tmp_path, alone.FINE_BANK)
+
+
+def test_run_that_does_not_finish_fails(tmp_path):
+    # The models and cells of this header do not exist, so ngspice stops before the end marker.
+    (tmp_path / "run.sp").write_text(RUN)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "fine_op").write_text(OP)
+    with pytest.raises(ModelError, match="fine_alone did not run"):
+        alone.run(tmp_path, alone.FINE_BANK)

@@ -15,14 +15,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas import carrier, envelope, post  # noqa: E402
+from meas import carrier, envelope, fine, post  # noqa: E402
 from meas.spicedata import DataError, read_columns, read_tran  # noqa: E402
+from model.alone import FINE_BANK  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 DEFAULT_FOLDER = ROOT / "build" / "signoff" / "trimclock" / "spec"
 DOC = ROOT / "doc"
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 3.8, 100
 FINE_COARSE_CODES = (0, 8, 16)
+BANK_ALONE = FINE_BANK.name  # the folder of the fine bank alone in a fine_ac run
 
 
 class Skipped(Exception):
@@ -82,11 +84,11 @@ def read_phase_noise(path):
 
 
 def fine_steps(run):
-    """Fine step in ppm at every code, for coarse 0, 8 and 16, from a fine_ac run."""
-    wide, step = post.unit_step(run)
+    """Fine step in ppm at every code, for coarse 0, 8 and 16, from a fine_ac run and its bank alone."""
+    bank = fine.bank_admittances(run / BANK_ALONE, post.FINE_CODES)
     steps = {}
     for coarse in FINE_COARSE_CODES:
-        _, frequencies = post.fine_codes(run, coarse, wide, step)
+        _, frequencies = post.fine_codes(run, coarse, bank)
         steps[coarse] = carrier.steps_ppm(frequencies, frequencies[64])
     return steps
 
@@ -142,7 +144,7 @@ def plot_carrier(folders):
 
 
 def plot_fine_step(folders):
-    runs = runs_of(folders, "fine_ac", "fine_wide_0")
+    runs = runs_of(folders, "fine_ac", f"{BANK_ALONE}/fine_alone_0")
     steps_of = {corner: fine_steps(run) for corner, run in runs.items()}
     plt, figure, axis = new_figure()
     for corner, by_coarse in steps_of.items():
@@ -152,7 +154,7 @@ def plot_fine_step(folders):
         axis.axhline(limit, color="grey", linestyle="--", linewidth=0.8, label=label)
     axis.set_xlabel("fine code")
     axis.set_ylabel("step (ppm)")
-    axis.set_title("Fine step against code, band 2, AC (schematic)", fontsize=10)
+    axis.set_title("Fine step against code, band 2, AC (extracted fine bank)", fontsize=10)
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7)
     save(plt, figure, "datasheet_fine_step.png")

@@ -451,9 +451,9 @@ Every op or AC analysis of the whole macro after the first costs about 2 s on an
 and 3.5 to 5 s loaded, almost all of it the set-up that ngspice repeats before each analysis
 (doc/failures/run_time.md). A bench's cost is therefore counted in analyses, or in time points
 for a transient, and each bench takes as few as its rows need. The fine benches take the
-macro's 2x2 tank impedance at fine 0 and add the change of each unit from a copy of the unit
-beside the macro (`meas/fine.py`), and fine_ac checks that sum against the whole bank switched
-in the macro at coarse 0, 8 and 16 (own row fine_sum).
+macro's 2x2 tank impedance at fine 0 and add the change of the extracted fine bank, run alone
+at every code (`meas/fine.py`, `model/alone.py`), and fine_ac checks that sum against the whole
+bank switched in the macro at coarse 0, 8 and 16 (own row fine_sum).
 
 The budget below gives each bench's cost per run, measured with `signoff sim` at one thread
 while two to six other runs shared the machine's 8 cores. Runs T, B, F and S are signoff sim
@@ -538,7 +538,7 @@ Other targets:
 | `make layout` | Draws the fine bank and its unit in Magic into `build/layout`, extracts both with the kit's capacitor cells as devices, and flattens the netlists (`tools/flatten_netlist.py`) |
 | `make layout-png` | Renders the array and the unit from the last `make layout` into `doc/fine_bank_layout.png` and `doc/fine_unit_layout.png` with KLayout |
 | `make drawn-fine` | fine_ac at every corner and fine_mid with its samples on the drawn bank's extraction (`benches/drawn.toml`), outside CI |
-| `make harness` | Rewrites `benches/harness.spice` and the fine unit copies (`benches/unit_copy.spice`, `benches/unit_copies.spice`) from `tools/gen_harness.py` |
+| `make harness` | Rewrites `benches/harness.spice` and the banks alone (`benches/banks_alone.spice`, `benches/fine_alone.spice`) from `tools/gen_harness.py` |
 
 `.ci/run` needs the PDK under `$PDK_ROOT`, ngspice, `signoff`, Magic, Netgen, Verilator, Icarus
 Verilog, g++, Yosys, OpenROAD and KLayout on the path and OpenROAD-flow-scripts under `$FLOW_HOME`, and stops
