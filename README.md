@@ -313,9 +313,11 @@ and 374 fF on res_n in all, with 36 fF to the code lines on each), against the 2
 the top for both banks. A unit alone switches 20% less (0.32 against 0.40 fF at 2 GHz), since its inner nodes carry about
 4.7 fF more to ground, and the tank grows by about 0.2 pF differentially, which lowers every
 unit's pulling further: the steps fall by about a third in all.
-Three routings are recorded in `doc/attempts/fine_span_drawn.md`, and the row is pending. The
-unit copies that the fine benches add to the macro are the unit extracted alone; they read 4 to
-7% less span than the whole bank switched in the macro (fine_sum), a difference not yet located.
+Three routings are recorded in `doc/attempts/fine_span_drawn.md`, and the row is pending. In run D
+the fine benches built the steps from copies of the unit extracted alone, which lacks its
+neighbours' coupling, and read 4 to 7% less span than the whole bank switched in the macro
+(fine_sum). They now take every code from the extracted bank run alone, and fine_sum reads
+-0.0032 to 0.0004 ppm at typical (run E, see Run times).
 Both tank nodes carry the same wiring to within 4 fF (431 and 427 fF in all). Magic's
 hierarchical extraction is not exact at that level: drawing the vss plate beside lane 0 also
 moved res_p's wiring by 30 fF (7%), 17 um from any res_p wire, so the extracted wiring carries
@@ -408,12 +410,17 @@ larger, and the worst sample gives 1.96, so the row is still pending after four 
 760 uA a branch at typical (250 uA x (isel + 1) in all), and is 600 uA at slow_cold and 1121 uA
 at fast_hot.
 
-fine_mid takes each fine step from a copy of its unit beside the macro, with the copy's own
-mismatch draw, added to the macro's tank impedance at fine 0 of the same sample. Its spread is
-therefore that of the units, 1.90 to 2.05 ppm. Run H's direct sweep of every code read 1.56 to
-2.42 ppm over the same eight seeds. The direct sweep run again here on samples 1 and 2 read 1.88
-to 2.04 ppm (signoff sim of fine_mid on 819bf53), in line with the copies. The other six samples
-were not swept directly again, so the cause of run H's wider spread is not known.
+fine_mid takes each fine step from the extracted fine bank run alone, switched code by code
+from fine 0 to 128 at the sample's own op, added to the macro's 2x2 tank impedance at fine 0 of
+the same sample. Code k is measured with lines 0 to k-1 high, so the coupling between
+neighbouring units is in every step. The bank alone takes the sample's models, seed and
+mismatch switch, and every extracted device is its own kit instance with its own draw. ngspice
+deals the random values in netlist order, however, so the bank alone draws other values than
+the same bank inside the macro: its steps are another sample of the same statistics, and the
+macro's own draw of the bank enters only through the tank at fine 0. Samples 1 and 2 read steps
+of 1.587 to 1.700 and 1.573 to 1.705 ppm and spans of 210.0 and 210.2 ppm (signoff sim of
+fine_mid at typical with two samples on commit 23b4ea4, extracted fine bank). The spread of run
+H's direct sweep on the schematic (1.56 to 2.42 ppm over the eight seeds) is still unexplained.
 
 startup_tau is the fit over the exponential part of the envelope, from 20 ns until it first
 reaches a third of its swing at 400 ns, at a 15 ps maximum step. At typical that reads 0.72%
@@ -468,8 +475,8 @@ signoff's own check times and `time`.
 |---|---|---|---|---|---|
 | tank_ac | 17 coarse codes at isel 5 | 35 AC | 14 (3 corners, 8 samples, 3 fault reruns) | 2.4 to 2.6 | T |
 | tank_extra | band codes, lightest and heaviest tanks, isel 7 counts | 28 AC | 3 corners | 2.2 to 2.4 | T |
-| fine_ac | 17 coarse codes at fine 0 with one unit copy, whole bank at coarse 0, 8, 16 | 1 op, 54 AC | 3 corners | 2.2 at typical | F |
-| fine_mid | coarse 8 at fine 0 with 128 unit copies | 1 op, 5 AC | 8 samples | 0.9 (7.8 for the 8 samples) | F |
+| fine_ac | 17 coarse codes at fine 0, whole bank at coarse 0, 8, 16; then the extracted bank alone at every fine code | 1 op, 54 AC; 129 S-parameter analyses of the bank alone | 3 corners | 9.1 at typical, of which about 4.2 the bank alone | E |
+| fine_mid | coarse 8 at fine 0; then the extracted bank alone at every fine code | 1 op, 3 AC; 129 S-parameter analyses of the bank alone | 8 samples | 5.0 (about 40 for the 8 samples) | E |
 | pushing | mid code at five supplies | 10 AC | 3 corners | 0.4 | Q |
 | divider | divider chain at nine swings | 9 x 40 ns | 3 corners | 0.9 | Q |
 | system | whole macro, 100 carrier cycles at 2 ps | 25,000 points | 3 corners | 6.1 at typical | Q |
@@ -485,6 +492,17 @@ signoff's own check times and `time`.
 | model_check | macro at every coarse code, then the banks alone | 1 op, 18 AC; 21 AC of the banks alone | 3 corners | 2.3 to 2.8 | X |
 | trim | macro from the steady record, banks alone, then the controller's bench at 21 errors | 10,000 points at 2 ps; 21 AC; 21 trims | 6 (3 corners, 3 fault reruns) | 10.8 to 11.5 | X |
 | phase_noise | macro at mid code with its resonator, two check circuits | 4 AC, 4 noise | 3 corners | 0.6 to 0.8 | Z |
+
+Run E is signoff sim of fine_ac at typical and of fine_mid at typical with two samples on
+commit 23b4ea4, with the extracted fine bank and two to four other runs sharing the machine,
+timed by `/usr/bin/time`. The bank alone costs about 1.5 s an analysis after the first on an
+idle machine and about 2 s loaded, so its 129 analyses take about 4 minutes of each run. One
+S-parameter analysis a code gives the bank's whole 2x2 admittance, where ACs would need two, and
+each plot is dropped once written, since kept plots made every later analysis about 1 s slower.
+The bank alone is swept at 9 points from 1.96 to 2.04 GHz and interpolated onto each coarse
+code's window. Against 81 points, every fine step at coarse 0, 8 and 16 moved by less than
+1e-7 ppm, and against a single point at 2.00 GHz scaled as G + jwC by less than 3e-5 ppm
+(both on run E's typical fine_ac, extracted fine bank).
 
 Run Z is signoff sim of phase_noise at the three corners on commit f13f265 and again on 06b642e
 (38 to 50 s of wall time a corner). Run X is signoff sim of model_check, trim and phase_noise on the tree of commit 399d6f8 with up
