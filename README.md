@@ -317,7 +317,9 @@ Three routings are recorded in `doc/attempts/fine_span_drawn.md`, and the row is
 the fine benches built the steps from copies of the unit extracted alone, which lacks its
 neighbours' coupling, and read 4 to 7% less span than the whole bank switched in the macro
 (fine_sum). They now take every code from the extracted bank run alone, and fine_sum reads
--0.0032 to 0.0004 ppm at typical (run E, see Run times).
+-0.0032 to 0.0004 ppm at typical, 0.0008 to 0.0009 ppm at slow_cold and -0.017 to 0.041 ppm at
+fast_hot (run E, see Run times, and signoff sim of fine_ac at slow_cold and fast_hot on
+commit 23b4ea4).
 Both tank nodes carry the same wiring to within 4 fF (431 and 427 fF in all). Magic's
 hierarchical extraction is not exact at that level: drawing the vss plate beside lane 0 also
 moved res_p's wiring by 30 fF (7%), 17 um from any res_p wire, so the extracted wiring carries
