@@ -12,14 +12,12 @@ xtop_n1 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floa
 xtop_n2 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
 * BOTTOM CAPACITORS
-* C1 plus the m3 and shield parasitics of all five cells and C6 come to about 5.8 fF.
-* C1 is the same vpp cell as C0 so that the ratio holds over the cap corner. A 2 um MIM
-* read the same 9.2 fF at all three corners here, which would leave the step to go as
-* the square of the vpp corner.
+* One vpp cell a half. On the extraction each inner node carries about 4 fF of wiring and
+* cell parasitics besides, so C1 is the smallest the kit cell gives, to keep the switched
+* part near the 0.39 fF that two cells gave before wiring. C1 is the same vpp cell as C0
+* so that the ratio holds over the cap corner.
 xbottom_p0 inner_p vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xbottom_p1 inner_p vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 xbottom_n0 inner_n vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xbottom_n1 inner_n vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
 * SWITCHES
 * Ron below 400 ohm at every corner

@@ -29,13 +29,13 @@ set SH 3.9                     ;# half width of the device strip, for eight m4 c
 set LANE 1.6                   ;# lane between the plates of two columns, with no m3 over the tank bus
 set XC [expr {$CP + $SH + $LANE / 2}]   ;# unit axis from the unit's left edge
 set UW [expr {2 * $XC}]        ;# unit width, 17.16
-set UH [expr {5 * $CP}]        ;# unit height, five caps a half, 19.4
 set ROWS 8
 set COLS 16
 
-# Cap stack of a half, bottom to top: top caps (C1 to the tank) at 0, 2, 4 and bottom caps
-# (C1 to vss) at 1, 3, so both kinds are centred on the unit.
-set CAPKIND {top bottom top bottom top}
+# Cap stack of a half, bottom to top: top caps (C1 to the tank) and bottom caps (C1 to vss).
+set CAPKIND {top top bottom top}
+set NCAP [llength $CAPKIND]
+set UH [expr {$NCAP * $CP}]    ;# unit height, 15.52
 
 # Device rows inside a unit (y of each device cell's origin) and the code bar.
 set YN 4.5                     ;# switch nfets, W 2.2 um, with their p-tap ring
@@ -102,12 +102,12 @@ set PFET [instance list celldef scratch_p]
 # ---------------------------------------------------------------------------------------------
 # One half of a unit (or of a dummy) at origin (ox, oy).
 proc half {ox oy side dummy} {
-    global cap CP SH OVER FING UH CAPKIND YN YP YCODE SLOT A D_RES W_RES D_INNER D_VDD NFET PFET XC
+    global cap CP SH OVER FING UH CAPKIND NCAP YN YP YCODE SLOT A D_RES W_RES D_INNER D_VDD NFET PFET XC
     set dout [expr {$SH + $OVER + $FING}]   ;# outer edge of the fingers, 6.725 from the axis
 
     # CAPACITORS
     # P half: fingers at x = ox + OVER; N half mirrored about the unit's axis.
-    for {set k 0} {$k < 5} {incr k} {
+    for {set k 0} {$k < $NCAP} {incr k} {
         set yc [expr {$oy + $k * $CP + $OVER}]
         if {$side < 0} {
             place $cap [expr {$ox + $XC - $dout}] $yc
@@ -136,7 +136,7 @@ proc half {ox oy side dummy} {
     H metal2 $ox $side [expr {$D_VDD - 0.15}] [expr {$D_VDD + 0.15}] $oy [expr {$oy + $UH}]
     # inner bus, from the lowest cap's stub to the highest
     H metal2 $ox $side [expr {$D_INNER - 0.15}] [expr {$D_INNER + 0.15}] \
-        [expr {$oy + $OVER + 1.45}] [expr {$oy + 4 * $CP + $OVER + 1.77}]
+        [expr {$oy + $OVER + 1.45}] [expr {$oy + ($NCAP - 1) * $CP + $OVER + 1.77}]
     if {$dummy} {
         # dummy inner node to vss through the plate
         HSQ metal2 $ox $side $D_INNER [expr {$oy + 6.0}] 0.4
