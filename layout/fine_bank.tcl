@@ -39,7 +39,7 @@ set UH [expr {$NCAP * $CP}]    ;# unit height, 15.52
 
 # Device rows inside a unit (y of each device cell's origin) and the code bar.
 set YN 4.5                     ;# switch nfets, W 2.2 um, with their p-tap ring
-set YP 14.0                    ;# off holders, W 0.42 um, in their n-well with its n-tap ring
+set YP 13.5                    ;# off holders, W 0.42 um, in their n-well with its n-tap ring
 set YCODE 9.7                  ;# m1 code bar, and the slot in the m3 sheet around it
 set SLOT 0.9                   ;# half height of the slot: 0.65 um from the m3 island, over met3.3d's 0.4
 set A 0.79                     ;# device centre from the axis: the two tap rings share their inner leg
@@ -48,7 +48,9 @@ set A 0.79                     ;# device centre from the axis: the two tap rings
 set D_RES [expr {$XC}]         ;# res_p or res_n on the unit's edge, shared with the mirrored neighbour
 set W_RES 0.14                 ;# minimum m2: its fringe, not its area, is most of its load
 set D_INNER 4.53               ;# inner node, in the inner lane, 0.275 um from the fingers
-set D_VDD 3.5
+set W_INNER 0.14
+set D_VDD 3.35                 ;# 0.23 um from the code stacks' m2 pads
+set W_VDD 0.14
 set TRACKS {-2.85 -2.15 -1.45 -0.75 0.75 1.45 2.15 2.85}   ;# 0.7 um pitch: 0.35 um of m4 between pads
 
 # ---------------------------------------------------------------------------------------------
@@ -102,7 +104,7 @@ set PFET [instance list celldef scratch_p]
 # ---------------------------------------------------------------------------------------------
 # One half of a unit (or of a dummy) at origin (ox, oy).
 proc half {ox oy side dummy} {
-    global cap CP SH OVER FING UH CAPKIND NCAP YN YP YCODE SLOT A D_RES W_RES D_INNER D_VDD NFET PFET XC
+    global cap CP SH OVER FING UH CAPKIND NCAP YN YP YCODE SLOT A D_RES W_RES D_INNER W_INNER D_VDD W_VDD NFET PFET XC
     set dout [expr {$SH + $OVER + $FING}]   ;# outer edge of the fingers, 6.725 from the axis
 
     # CAPACITORS
@@ -133,9 +135,9 @@ proc half {ox oy side dummy} {
     if {!$dummy} {
         H metal2 $ox $side [expr {$D_RES - $W_RES / 2}] [expr {$D_RES + $W_RES / 2}] $oy [expr {$oy + $UH}]
     }
-    H metal2 $ox $side [expr {$D_VDD - 0.15}] [expr {$D_VDD + 0.15}] $oy [expr {$oy + $UH}]
+    H metal2 $ox $side [expr {$D_VDD - $W_VDD / 2}] [expr {$D_VDD + $W_VDD / 2}] $oy [expr {$oy + $UH}]
     # inner bus, from the lowest cap's stub to the highest
-    H metal2 $ox $side [expr {$D_INNER - 0.15}] [expr {$D_INNER + 0.15}] \
+    H metal2 $ox $side [expr {$D_INNER - $W_INNER / 2}] [expr {$D_INNER + $W_INNER / 2}] \
         [expr {$oy + $OVER + 1.45}] [expr {$oy + ($NCAP - 1) * $CP + $OVER + 1.77}]
     if {$dummy} {
         # dummy inner node to vss through the plate
@@ -149,6 +151,7 @@ proc half {ox oy side dummy} {
     # drain to the inner bus on m1
     H metal1 $ox $side 0.895 [expr {$D_INNER + 0.2}] [expr {$yn - 0.2}] [expr {$yn + 0.2}]
     HSQ via1 $ox $side $D_INNER $yn 0.26
+    HSQ metal2 $ox $side $D_INNER $yn 0.32
     # source to the ring's shared leg on li
     H locali $ox $side 0.0 0.6 [expr {$yn - 0.5}] [expr {$yn + 0.1}]
     # ring (vss) up to the m3 sheet from its bottom leg
@@ -167,17 +170,22 @@ proc half {ox oy side dummy} {
     set ypd [expr {$yp + 0.18}]
     H metal1 $ox $side 0.895 [expr {$D_INNER + 0.2}] [expr {$ypd - 0.18}] [expr {$ypd + 0.18}]
     HSQ via1 $ox $side $D_INNER $ypd 0.26
+    HSQ metal2 $ox $side $D_INNER $ypd 0.32
     if {$dummy} {
         # source, drain and gate of the dummy holder all on the tied inner node
         H metal1 $ox $side 0.0 1.0 [expr {$ypd - 0.18}] [expr {$ypd + 0.18}]
     } else {
         H metal1 $ox $side 0.0 0.685 [expr {$ypd - 0.18}] [expr {$ypd + 0.18}]
     }
-    # n-tap ring to the vdd bus from its top leg
+    # n-tap ring to the vdd bus from its top leg. The strap runs 0.5 um above the leg, because
+    # beside the holder's drain strap it coupled the inner node to vdd.
     set yt [expr {$yp + 0.865}]
+    set yv [expr {$yt + 0.515}]
     HSQ viali $ox $side $A $yt 0.17
-    H metal1 $ox $side [expr {$A - 0.17}] [expr {$D_VDD + 0.2}] [expr {$yt - 0.165}] [expr {$yt + 0.165}]
-    HSQ via1 $ox $side $D_VDD $yt 0.26
+    H metal1 $ox $side [expr {$A - 0.17}] [expr {$A + 0.17}] [expr {$yt - 0.165}] [expr {$yv + 0.165}]
+    H metal1 $ox $side [expr {$A - 0.17}] [expr {$D_VDD + 0.2}] [expr {$yv - 0.165}] [expr {$yv + 0.165}]
+    HSQ via1 $ox $side $D_VDD $yv 0.26
+    HSQ metal2 $ox $side $D_VDD $yv 0.32
     # gate down to the code bar
     H metal1 $ox $side [expr {$A - 0.145}] [expr {$A + 0.145}] [expr {$oy + $YCODE}] [expr {$yp - 0.35}]
 
@@ -211,7 +219,7 @@ proc unit {ox oy dummy} {
 # fine benches (port order of fine_unit in cells/fine_unit.spice).
 load fine_unit -force
 unit 0 0 0
-labelport vdd metal2 [expr {$XC - $D_VDD - 0.15}] 0.5 [expr {$XC - $D_VDD + 0.15}] 1.5 1
+labelport vdd metal2 [expr {$XC - $D_VDD - $W_VDD / 2}] 0.5 [expr {$XC - $D_VDD + $W_VDD / 2}] 1.5 1
 labelport vss metal3 [expr {$XC - 2.0}] 0.5 [expr {$XC - 1.0}] 1.5 2
 labelport res_p metal2 [expr {$XC - $D_RES}] 0.5 [expr {$XC - $D_RES + $W_RES / 2}] 1.5 3
 labelport res_n metal2 [expr {$XC + $D_RES - $W_RES / 2}] 0.5 [expr {$XC + $D_RES}] 1.5 4
