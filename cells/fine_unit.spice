@@ -16,8 +16,8 @@ xtop_n2 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floa
 * cell parasitics besides, so C1 is the smallest the kit cell gives, to keep the switched
 * part near the 0.39 fF that two cells gave before wiring. C1 is the same vpp cell as C0
 * so that the ratio holds over the cap corner.
-xbottom_p0 inner_p vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
-xbottom_n0 inner_n vss vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
+xbottom_p0 vss inner_p vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
+xbottom_n0 vss inner_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
 * SWITCHES
 * Ron below 400 ohm at every corner

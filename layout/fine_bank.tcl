@@ -116,10 +116,21 @@ proc half {ox oy side dummy} {
         } else {
             place $cap [expr {$ox + $XC + $dout}] $yc h
         }
-        # C0, the inner node: stub from the corner nearest the axis to the inner bus.
+        # C1 leaves through its centre bar (d 5.705 to 5.975) at the top of the fingers, C0 from
+        # the corner nearest the axis.
+        set kind [lindex $CAPKIND $k]
+        if {$kind eq "bottom" && !$dummy} {
+            # Turned round: C1 to the inner bus and C0 to vss through a via2 into the plate, because
+            # C0's own 0.55 fF to the plate and shield would otherwise load the inner node.
+            H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.14}]
+            H metal2 $ox $side $D_INNER 5.975 [expr {$yc + 2.0}] [expr {$yc + 2.14}]
+            H metal2 $ox $side 4.75 5.2 [expr {$yc + 1.45}] [expr {$yc + 1.85}]
+            H via2 $ox $side 4.81 5.09 [expr {$yc + 1.51}] [expr {$yc + 1.79}]
+            continue
+        }
+        # C0 to the inner bus
         H metal2 $ox $side [expr {$D_INNER - 0.15}] 5.2 [expr {$yc + 1.45}] [expr {$yc + 1.77}]
-        # C1 leaves through its centre bar (d 5.705 to 5.975) at the top of the fingers.
-        if {[lindex $CAPKIND $k] eq "top" && !$dummy} {
+        if {$kind eq "top" && !$dummy} {
             H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.14}]
             H metal2 $ox $side 5.705 $D_RES [expr {$yc + 2.0}] [expr {$yc + 2.14}]
         } else {
