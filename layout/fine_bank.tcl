@@ -26,7 +26,7 @@ set FING 1.77                  ;# the fingers' side; the finger square's outer e
 set OVER 1.055
 set CP 3.88                    ;# plate pitch: plates abut, so the m3 is one vss sheet a column
 set SH 3.9                     ;# half width of the device strip, for eight m4 code tracks and two vdd buses
-set LANE 1.6                   ;# lane between the plates of two columns, with no m3 over the tank bus
+set LANE 1.9                   ;# lane between the plates of two columns, with no m3 over the tank bus
 set XC [expr {$CP + $SH + $LANE / 2}]   ;# unit axis from the unit's left edge
 set UW [expr {2 * $XC}]        ;# unit width, 17.16
 set ROWS 8
