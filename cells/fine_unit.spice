@@ -12,10 +12,11 @@ xtop_n1 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floa
 xtop_n2 inner_n res_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
 * BOTTOM CAPACITORS
-* One vpp cell a half. On the extraction each inner node carries about 4 fF of wiring and
-* cell parasitics besides, so C1 is the smallest the kit cell gives, to keep the switched
-* part near the 0.39 fF that two cells gave before wiring. C1 is the same vpp cell as C0
-* so that the ratio holds over the cap corner.
+* One vpp cell a half. On the extraction each inner node carries about 4 fF of wiring
+* besides, so a second cell would take the switched part well below what the span needs.
+* The cell is turned round (c1 on the inner node, c0 on vss), since c0 carries 0.44 fF
+* to the plate and 0.10 fF to the shield and c1 only 0.18 fF. C1 is the same vpp cell
+* as C0 so that the ratio holds over the cap corner.
 xbottom_p0 vss inner_p vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 xbottom_n0 vss inner_n vss vss sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 

@@ -17,7 +17,10 @@
 # pairs, so that each lane serves the two columns beside it. Dummy units carry no tank bus.
 # Magic's extraction gives every um of m2 about 86 aF to vss (mostly its edge fringe, whatever
 # the width), and a stub under the plates about 130 aF, so the tank wiring is counted in length:
-# 0.14 um buses and stubs, no bus below the real rows or in the dummy columns.
+# 0.14 um buses and stubs, no bus below the real rows or in the dummy columns. A unit is four caps
+# a half, three to the tank and one to vss. The one to vss is turned round (centre bar on the inner
+# node, corner on vss), and the inner and vdd buses are kept thin and apart, all to keep the inner
+# node light, since the unit's switched part goes as C0^2 / (C0 + everything on the inner node).
 
 set cap sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
@@ -26,13 +29,15 @@ set FING 1.77                  ;# the fingers' side; the finger square's outer e
 set OVER 1.055
 set CP 3.88                    ;# plate pitch: plates abut, so the m3 is one vss sheet a column
 set SH 3.9                     ;# half width of the device strip, for eight m4 code tracks and two vdd buses
+# Lanes of 1.0 and 2.2 um read more tank metal or less span than 1.9.
 set LANE 1.9                   ;# lane between the plates of two columns, with no m3 over the tank bus
 set XC [expr {$CP + $SH + $LANE / 2}]   ;# unit axis from the unit's left edge
-set UW [expr {2 * $XC}]        ;# unit width, 17.16
+set UW [expr {2 * $XC}]        ;# unit width, 17.46
 set ROWS 8
 set COLS 16
 
-# Cap stack of a half, bottom to top: top caps (C1 to the tank) and bottom caps (C1 to vss).
+# Cap stack of a half, bottom to top: top caps (C1 to the tank) and bottom caps (C1 to vss). One
+# bottom cap, because the inner node's own wiring already does much of C1's work on extraction.
 set CAPKIND {top top bottom top}
 set NCAP [llength $CAPKIND]
 set UH [expr {$NCAP * $CP}]    ;# unit height, 15.52

@@ -248,15 +248,15 @@ the kit cell sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3 that the sche
 the switches and holders come from the kit's transistor generator (nf 1, with their tap rings).
 `make layout` writes the cells into `build/layout`, nothing under version control.
 
-- **Unit** (`fine_unit`, 17.16 x 19.4 um): the P half on the left and the N half on the right are
-  mirror images about the unit's axis. Each half stacks its five capacitor cells with the three
-  C0-to-tank cells at positions 0, 2, 4 and the two C0-to-vss cells at 1, 3, so both kinds are
-  centred. The switch and holder of both halves sit on the axis and share their tap rings; one m1
+- **Unit** (`fine_unit`, 17.46 x 15.52 um): the P half on the left and the N half on the right are
+  mirror images about the unit's axis. Each half stacks four capacitor cells, the three C0 cells
+  to the tank at positions 0, 1, 3 and the C1 cell to vss at 2, turned round so that its lighter
+  terminal is on the inner node. The switch and holder of both halves sit on the axis and share their tap rings; one m1
   code bar joins the four gates. The kit cells' m3 plates (on vss) abut into one sheet, carried
   over the device strip too, so the code tracks above it see no tank or inner node.
-- **Array** (`fine_bank`, 314 x 204 um with straps, 64,000 um2): 8 rows by 16 columns of units inside a ring
+- **Array** (`fine_bank`, 320 x 165 um with straps, 52,700 um2): 8 rows by 16 columns of units inside a ring
   of 52 dummy units, whose every node is tied to vss (holders' wells to vdd). Columns are mirrored
-  in pairs, so that each tank bus lies in a 1.6 um lane between two columns, outside the plates,
+  in pairs, so that each tank bus lies in a 1.9 um lane between two columns, outside the plates,
   and serves both: nine lanes a node. res_p's ninth is the extra lane of the pairing; res_n's is
   the left dummy column's outer lane, beside a vss plate drawn where a column would be, so that
   it sees what an inner lane sees. The right dummy column's outer lane is tied to vss.

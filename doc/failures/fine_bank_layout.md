@@ -58,7 +58,42 @@ the latter, and nearly all of it is one element of Magic's extraction that was n
 shape. The unit is unchanged, and the switched part stays below the schematic's 0.40 fF.
 
 **Fine span in the macro.** With this drawing the span at coarse 8 is 220.1 ppm at typical
-(signoff sim of fine_span_mid at typical on dc8edc6), against about 240 to 265 ppm wanted.
+(signoff sim of fine_span_mid at typical on dc8edc6), against about 255 to 265 ppm wanted.
+
+**The four-cell unit.** The unit is now four kit cells a half, 15.52 um high: three C0 cells to
+the tank and one C1 cell to vss, third from the bottom. The C1 cell is turned round, its centre
+bar on the inner node and its C0 corner on vss through a via2 into its plate, because the kit's
+model gives the C0 terminal 0.55 fF to the plate and shield against 0.18 fF on the centre bar.
+The inner and vdd buses are 0.14 um wide, the vdd bus sits 0.15 um further from the inner bus,
+and the holder's n-tap strap runs 0.5 um above its ring, away from the holder's drain strap. The
+lanes between the plates are 1.9 um. The device rows and the code bar kept their places, since
+the 3.88 um taken off came out of the gap above the holders.
+
+The bench unit_switch of `signoff/fine_bank.toml` (`meas/unit_switch.py`) gives the unit's off and
+on capacitance from res_p, the unit extracted alone beside its schematic, the same bias and drive
+as tank_metal, code low then high. On 79580bf:
+
+| Corner | off, extracted | on, extracted | switched, extracted | switched, schematic |
+|---|---|---|---|---|
+| typical | 4.424 fF | 4.779 fF | 0.355 fF | 0.486 fF |
+| slow_cold | 4.934 fF | 5.325 fF | 0.391 fF | 0.510 fF |
+| fast_hot | 3.938 fF | 4.244 fF | 0.307 fF | 0.428 fF |
+
+The schematic unit now switches more than the extracted one by about a third, since its C1 is
+sized for the inner node's wiring on the extraction. The tank metal is 330.6 fF on res_p and
+309.9 fF on res_n (signoff sim of tank_metal at typical on 79580bf), against 328.3 and 332.2 fF
+before. The shorter lanes took about 20 fF off res_n, but res_p did not fall: in the bank's
+hierarchical extraction the units' own res_p wiring comes out as before, while Magic's correction
+for the bus that two mirrored units both draw is -5.4 fF on res_p and -26.9 fF on res_n (attempt
+4's extraction), which was not traced further. Lanes of 1.0 um read 348.8 fF and gave 36 DRC
+markers of the bank's own, and 2.2 um read 328.4 fF but took the span down to 254.7 ppm.
+The span at coarse 8 is then:
+
+| Corner | fine_span_mid | run |
+|---|---|---|
+| typical | 257.6 ppm | signoff sim of fine_span_mid at typical on 79580bf |
+| slow_cold | 247.6 ppm | signoff sim of fine_span_mid at slow_cold on 79580bf |
+| fast_hot | 258.6 ppm | signoff sim of fine_span_mid at fast_hot on 79580bf |
 
 **Balance of the tank nodes.** With the columns mirrored in pairs, res_p has nine lanes between
 columns and res_n eight. With the bus in every dummy unit, res_n needed a ninth lane on the left
