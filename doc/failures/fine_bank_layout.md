@@ -66,8 +66,8 @@ bar on the inner node and its C0 corner on vss through a via2 into its plate, be
 model gives the C0 terminal 0.55 fF to the plate and shield against 0.18 fF on the centre bar.
 The inner and vdd buses are 0.14 um wide, the vdd bus sits 0.15 um further from the inner bus,
 and the holder's n-tap strap runs 0.5 um above its ring, away from the holder's drain strap. The
-lanes between the plates are 1.9 um. The device rows and the code bar kept their places, since
-the 3.88 um taken off came out of the gap above the holders.
+lanes between the plates are 1.9 um. The switches and the code bar kept their places and the
+holders moved 0.5 um down, since the 3.88 um taken off came out of the gap above the holders.
 
 The bench unit_switch of `signoff/fine_bank.toml` (`meas/unit_switch.py`) gives the unit's off and
 on capacitance from res_p, the unit extracted alone beside its schematic, the same bias and drive
