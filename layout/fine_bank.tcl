@@ -17,7 +17,10 @@
 # pairs, so that each lane serves the two columns beside it. Dummy units carry no tank bus.
 # Magic's extraction gives every um of m2 about 86 aF to vss (mostly its edge fringe, whatever
 # the width), and a stub under the plates about 130 aF, so the tank wiring is counted in length:
-# 0.14 um buses and stubs, no bus below the real rows or in the dummy columns.
+# 0.14 um buses and stubs, no bus below the real rows or in the dummy columns. A unit is four caps
+# a half, three to the tank and one to vss. The one to vss is turned round (centre bar on the inner
+# node, corner on vss), and the inner and vdd buses are kept thin and apart, all to keep the inner
+# node light, since the unit's switched part goes as C0^2 / (C0 + everything on the inner node).
 
 set cap sky130_fd_pr__cap_vpp_03p9x03p9_m1m2_shieldl1_floatm3
 
@@ -26,20 +29,22 @@ set FING 1.77                  ;# the fingers' side; the finger square's outer e
 set OVER 1.055
 set CP 3.88                    ;# plate pitch: plates abut, so the m3 is one vss sheet a column
 set SH 3.9                     ;# half width of the device strip, for eight m4 code tracks and two vdd buses
-set LANE 1.6                   ;# lane between the plates of two columns, with no m3 over the tank bus
+# Lanes of 1.0 and 2.2 um read more tank metal or less span than 1.9.
+set LANE 1.9                   ;# lane between the plates of two columns, with no m3 over the tank bus
 set XC [expr {$CP + $SH + $LANE / 2}]   ;# unit axis from the unit's left edge
-set UW [expr {2 * $XC}]        ;# unit width, 17.16
-set UH [expr {5 * $CP}]        ;# unit height, five caps a half, 19.4
+set UW [expr {2 * $XC}]        ;# unit width, 17.46
 set ROWS 8
 set COLS 16
 
-# Cap stack of a half, bottom to top: top caps (C1 to the tank) at 0, 2, 4 and bottom caps
-# (C1 to vss) at 1, 3, so both kinds are centred on the unit.
-set CAPKIND {top bottom top bottom top}
+# Cap stack of a half, bottom to top: top caps (C1 to the tank) and bottom caps (C1 to vss). One
+# bottom cap, because the inner node's own wiring already does much of C1's work on extraction.
+set CAPKIND {top top bottom top}
+set NCAP [llength $CAPKIND]
+set UH [expr {$NCAP * $CP}]    ;# unit height, 15.52
 
 # Device rows inside a unit (y of each device cell's origin) and the code bar.
 set YN 4.5                     ;# switch nfets, W 2.2 um, with their p-tap ring
-set YP 14.0                    ;# off holders, W 0.42 um, in their n-well with its n-tap ring
+set YP 13.5                    ;# off holders, W 0.42 um, in their n-well with its n-tap ring
 set YCODE 9.7                  ;# m1 code bar, and the slot in the m3 sheet around it
 set SLOT 0.9                   ;# half height of the slot: 0.65 um from the m3 island, over met3.3d's 0.4
 set A 0.79                     ;# device centre from the axis: the two tap rings share their inner leg
@@ -48,7 +53,9 @@ set A 0.79                     ;# device centre from the axis: the two tap rings
 set D_RES [expr {$XC}]         ;# res_p or res_n on the unit's edge, shared with the mirrored neighbour
 set W_RES 0.14                 ;# minimum m2: its fringe, not its area, is most of its load
 set D_INNER 4.53               ;# inner node, in the inner lane, 0.275 um from the fingers
-set D_VDD 3.5
+set W_INNER 0.14
+set D_VDD 3.35                 ;# 0.23 um from the code stacks' m2 pads
+set W_VDD 0.14
 set TRACKS {-2.85 -2.15 -1.45 -0.75 0.75 1.45 2.15 2.85}   ;# 0.7 um pitch: 0.35 um of m4 between pads
 
 # ---------------------------------------------------------------------------------------------
@@ -102,22 +109,33 @@ set PFET [instance list celldef scratch_p]
 # ---------------------------------------------------------------------------------------------
 # One half of a unit (or of a dummy) at origin (ox, oy).
 proc half {ox oy side dummy} {
-    global cap CP SH OVER FING UH CAPKIND YN YP YCODE SLOT A D_RES W_RES D_INNER D_VDD NFET PFET XC
+    global cap CP SH OVER FING UH CAPKIND NCAP YN YP YCODE SLOT A D_RES W_RES D_INNER W_INNER D_VDD W_VDD NFET PFET XC
     set dout [expr {$SH + $OVER + $FING}]   ;# outer edge of the fingers, 6.725 from the axis
 
     # CAPACITORS
     # P half: fingers at x = ox + OVER; N half mirrored about the unit's axis.
-    for {set k 0} {$k < 5} {incr k} {
+    for {set k 0} {$k < $NCAP} {incr k} {
         set yc [expr {$oy + $k * $CP + $OVER}]
         if {$side < 0} {
             place $cap [expr {$ox + $XC - $dout}] $yc
         } else {
             place $cap [expr {$ox + $XC + $dout}] $yc h
         }
-        # C0, the inner node: stub from the corner nearest the axis to the inner bus.
+        # C1 leaves through its centre bar (d 5.705 to 5.975) at the top of the fingers, C0 from
+        # the corner nearest the axis.
+        set kind [lindex $CAPKIND $k]
+        if {$kind eq "bottom" && !$dummy} {
+            # Turned round: C1 to the inner bus and C0 to vss through a via2 into the plate, because
+            # C0's own 0.55 fF to the plate and shield would otherwise load the inner node.
+            H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.14}]
+            H metal2 $ox $side $D_INNER 5.975 [expr {$yc + 2.0}] [expr {$yc + 2.14}]
+            H metal2 $ox $side 4.75 5.2 [expr {$yc + 1.45}] [expr {$yc + 1.85}]
+            H via2 $ox $side 4.81 5.09 [expr {$yc + 1.51}] [expr {$yc + 1.79}]
+            continue
+        }
+        # C0 to the inner bus
         H metal2 $ox $side [expr {$D_INNER - 0.15}] 5.2 [expr {$yc + 1.45}] [expr {$yc + 1.77}]
-        # C1 leaves through its centre bar (d 5.705 to 5.975) at the top of the fingers.
-        if {[lindex $CAPKIND $k] eq "top" && !$dummy} {
+        if {$kind eq "top" && !$dummy} {
             H metal2 $ox $side 5.705 5.975 [expr {$yc + 1.77}] [expr {$yc + 2.14}]
             H metal2 $ox $side 5.705 $D_RES [expr {$yc + 2.0}] [expr {$yc + 2.14}]
         } else {
@@ -133,10 +151,10 @@ proc half {ox oy side dummy} {
     if {!$dummy} {
         H metal2 $ox $side [expr {$D_RES - $W_RES / 2}] [expr {$D_RES + $W_RES / 2}] $oy [expr {$oy + $UH}]
     }
-    H metal2 $ox $side [expr {$D_VDD - 0.15}] [expr {$D_VDD + 0.15}] $oy [expr {$oy + $UH}]
+    H metal2 $ox $side [expr {$D_VDD - $W_VDD / 2}] [expr {$D_VDD + $W_VDD / 2}] $oy [expr {$oy + $UH}]
     # inner bus, from the lowest cap's stub to the highest
-    H metal2 $ox $side [expr {$D_INNER - 0.15}] [expr {$D_INNER + 0.15}] \
-        [expr {$oy + $OVER + 1.45}] [expr {$oy + 4 * $CP + $OVER + 1.77}]
+    H metal2 $ox $side [expr {$D_INNER - $W_INNER / 2}] [expr {$D_INNER + $W_INNER / 2}] \
+        [expr {$oy + $OVER + 1.45}] [expr {$oy + ($NCAP - 1) * $CP + $OVER + 1.77}]
     if {$dummy} {
         # dummy inner node to vss through the plate
         HSQ metal2 $ox $side $D_INNER [expr {$oy + 6.0}] 0.4
@@ -149,6 +167,7 @@ proc half {ox oy side dummy} {
     # drain to the inner bus on m1
     H metal1 $ox $side 0.895 [expr {$D_INNER + 0.2}] [expr {$yn - 0.2}] [expr {$yn + 0.2}]
     HSQ via1 $ox $side $D_INNER $yn 0.26
+    HSQ metal2 $ox $side $D_INNER $yn 0.32
     # source to the ring's shared leg on li
     H locali $ox $side 0.0 0.6 [expr {$yn - 0.5}] [expr {$yn + 0.1}]
     # ring (vss) up to the m3 sheet from its bottom leg
@@ -167,17 +186,22 @@ proc half {ox oy side dummy} {
     set ypd [expr {$yp + 0.18}]
     H metal1 $ox $side 0.895 [expr {$D_INNER + 0.2}] [expr {$ypd - 0.18}] [expr {$ypd + 0.18}]
     HSQ via1 $ox $side $D_INNER $ypd 0.26
+    HSQ metal2 $ox $side $D_INNER $ypd 0.32
     if {$dummy} {
         # source, drain and gate of the dummy holder all on the tied inner node
         H metal1 $ox $side 0.0 1.0 [expr {$ypd - 0.18}] [expr {$ypd + 0.18}]
     } else {
         H metal1 $ox $side 0.0 0.685 [expr {$ypd - 0.18}] [expr {$ypd + 0.18}]
     }
-    # n-tap ring to the vdd bus from its top leg
+    # n-tap ring to the vdd bus from its top leg. The strap runs 0.5 um above the leg, because
+    # beside the holder's drain strap it coupled the inner node to vdd.
     set yt [expr {$yp + 0.865}]
+    set yv [expr {$yt + 0.515}]
     HSQ viali $ox $side $A $yt 0.17
-    H metal1 $ox $side [expr {$A - 0.17}] [expr {$D_VDD + 0.2}] [expr {$yt - 0.165}] [expr {$yt + 0.165}]
-    HSQ via1 $ox $side $D_VDD $yt 0.26
+    H metal1 $ox $side [expr {$A - 0.17}] [expr {$A + 0.17}] [expr {$yt - 0.165}] [expr {$yv + 0.165}]
+    H metal1 $ox $side [expr {$A - 0.17}] [expr {$D_VDD + 0.2}] [expr {$yv - 0.165}] [expr {$yv + 0.165}]
+    HSQ via1 $ox $side $D_VDD $yv 0.26
+    HSQ metal2 $ox $side $D_VDD $yv 0.32
     # gate down to the code bar
     H metal1 $ox $side [expr {$A - 0.145}] [expr {$A + 0.145}] [expr {$oy + $YCODE}] [expr {$yp - 0.35}]
 
@@ -211,7 +235,7 @@ proc unit {ox oy dummy} {
 # fine benches (port order of fine_unit in cells/fine_unit.spice).
 load fine_unit -force
 unit 0 0 0
-labelport vdd metal2 [expr {$XC - $D_VDD - 0.15}] 0.5 [expr {$XC - $D_VDD + 0.15}] 1.5 1
+labelport vdd metal2 [expr {$XC - $D_VDD - $W_VDD / 2}] 0.5 [expr {$XC - $D_VDD + $W_VDD / 2}] 1.5 1
 labelport vss metal3 [expr {$XC - 2.0}] 0.5 [expr {$XC - 1.0}] 1.5 2
 labelport res_p metal2 [expr {$XC - $D_RES}] 0.5 [expr {$XC - $D_RES + $W_RES / 2}] 1.5 3
 labelport res_n metal2 [expr {$XC + $D_RES - $W_RES / 2}] 0.5 [expr {$XC + $D_RES}] 1.5 4
