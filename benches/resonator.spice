@@ -17,10 +17,13 @@
 * (cells of 5182d5e, whose operating point at typical is the same).
 * Tuning the AC carrier to 2.000 GHz would put clk_out 475 ppm low, outside the output
 * frequency limit, so the running macro sets the tuning.
+* With the drawn fine bank in place of the fixed tank MIM, the AC carrier at mid code rose to
+* 2002.42 MHz (tank_ac at typical, signoff sim), so fm was scaled by 2000.99/2002.42 to put it
+* back where clk_out read 500.000 MHz (2001.13 MHz x 500/500.035).
 .subckt bvd a b error_ppm=0 vkick=0 tkick=20p
 .param cm_val = 60f
 .param qm = 1000
-.param fm_typ = 1.966562e9
+.param fm_typ = 1.965158e9
 .param fm = {fm_typ*(1 + error_ppm*1e-6)}
 .param lm_val = {1/((2*3.14159265358979*fm)**2*cm_val)}
 .param rm_val = {2*3.14159265358979*fm*lm_val/qm}

@@ -37,22 +37,24 @@ xhold_n plate_n code vbank vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 .subckt coarse_bank vdd vss res_p res_n vbank band0 band1 band2 band3 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
 
 * SWITCHED UNITS
-xunit0 vdd vss res_p res_n vbank coarse0 coarse_unit side=3.71
-xunit1 vdd vss res_p res_n vbank coarse1 coarse_unit side=3.73
-xunit2 vdd vss res_p res_n vbank coarse2 coarse_unit side=3.76
-xunit3 vdd vss res_p res_n vbank coarse3 coarse_unit side=3.78
-xunit4 vdd vss res_p res_n vbank coarse4 coarse_unit side=3.80
-xunit5 vdd vss res_p res_n vbank coarse5 coarse_unit side=3.82
-xunit6 vdd vss res_p res_n vbank coarse6 coarse_unit side=3.85
-xunit7 vdd vss res_p res_n vbank coarse7 coarse_unit side=3.87
-xunit8 vdd vss res_p res_n vbank coarse8 coarse_unit side=3.89
-xunit9 vdd vss res_p res_n vbank coarse9 coarse_unit side=3.92
-xunit10 vdd vss res_p res_n vbank coarse10 coarse_unit side=3.94
-xunit11 vdd vss res_p res_n vbank coarse11 coarse_unit side=3.97
-xunit12 vdd vss res_p res_n vbank coarse12 coarse_unit side=3.99
-xunit13 vdd vss res_p res_n vbank coarse13 coarse_unit side=4.01
-xunit14 vdd vss res_p res_n vbank coarse14 coarse_unit side=4.04
-xunit15 vdd vss res_p res_n vbank coarse15 coarse_unit side=4.06
+* 6% less area than on the schematic tank, because the drawn fine bank left the tank lighter
+* and the largest step at slow_cold reached 157 ppm
+xunit0 vdd vss res_p res_n vbank coarse0 coarse_unit side=3.59
+xunit1 vdd vss res_p res_n vbank coarse1 coarse_unit side=3.61
+xunit2 vdd vss res_p res_n vbank coarse2 coarse_unit side=3.64
+xunit3 vdd vss res_p res_n vbank coarse3 coarse_unit side=3.66
+xunit4 vdd vss res_p res_n vbank coarse4 coarse_unit side=3.68
+xunit5 vdd vss res_p res_n vbank coarse5 coarse_unit side=3.70
+xunit6 vdd vss res_p res_n vbank coarse6 coarse_unit side=3.73
+xunit7 vdd vss res_p res_n vbank coarse7 coarse_unit side=3.75
+xunit8 vdd vss res_p res_n vbank coarse8 coarse_unit side=3.77
+xunit9 vdd vss res_p res_n vbank coarse9 coarse_unit side=3.79
+xunit10 vdd vss res_p res_n vbank coarse10 coarse_unit side=3.81
+xunit11 vdd vss res_p res_n vbank coarse11 coarse_unit side=3.84
+xunit12 vdd vss res_p res_n vbank coarse12 coarse_unit side=3.86
+xunit13 vdd vss res_p res_n vbank coarse13 coarse_unit side=3.88
+xunit14 vdd vss res_p res_n vbank coarse14 coarse_unit side=3.91
+xunit15 vdd vss res_p res_n vbank coarse15 coarse_unit side=3.93
 
 * BAND UNITS
 * Each is larger than the last by about 12% in area, because the pulling falls as 1/Cp^2 and
