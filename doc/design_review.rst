@@ -442,3 +442,57 @@ Found while building the model's benches, by timing their runs.
      - None yet: a filter on pbias with a start-up bypass, a larger reference current, or a
        core whose capacitance moves less with its current (doc/failures/phase_noise_bias.md).
      - ``phase_noise`` (pending), the phase_noise bench's gm and resistor checks.
+
+Drawn bank in the macro
+-----------------------
+
+Found with the drawn fine bank's extraction in the macro, by signoff sim of the macro's benches
+and of the benches of ``signoff/fine_bank.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The bank's tank wiring (425 fF a node to vss, the code lines and the other node) plus the
+       fixed tank MIM made the tank about 0.2 pF heavier than planned, and every bank's pulling
+       fell with it.
+     - high
+     - The fixed tank MIM is removed, the tank buses run along the real rows only and are
+       narrower, and the unit is 15.52 um high: 331 fF on res_p and 310 fF on res_n remain,
+       against a budget of 200 fF.
+     - ``tank_metal`` in ``signoff/fine_bank.toml`` (pending), doc/failures/fine_bank_layout.md.
+   * - 48
+     - The unit extracted alone switched 0.305 fF against 0.39 fF in the schematic, because its
+       inner nodes carry about 4.5 fF of wiring and cell parasitics.
+     - high
+     - Three C0 cells and one C1 cell a half, the C1 cell turned so that its lighter terminal
+       is on the inner node, thinner inner and vdd buses: 0.355 fF at typical on the
+       extraction, with the schematic's C1 sized to match.
+     - ``unit_switch`` and ``fine_span_mid`` in ``signoff/fine_bank.toml``, the macro's fine
+       rows on the extraction, doc/attempts/fine_span_drawn.md (attempts 4 to 9).
+   * - 49
+     - Copies of the unit extracted alone beside the macro lack their neighbours' coupling, so
+       the summed steps read 6.2 to 11.4 ppm away from the whole bank switched in the macro.
+     - medium
+     - fine_ac and fine_mid take every thermometer code from the extracted bank run alone at
+       the macro's operating point, one S-parameter analysis a code.
+     - ``fine_sum``, tests/test_fine.py, tests/test_model_alone.py.
+   * - 50
+     - With the fixed MIM gone the coarse steps rose to 157 ppm at slow_cold, and the corner-less
+       wiring left the coarse step's slow/fast ratio at 1.14 (largest over smallest).
+     - medium
+     - Coarse units 6% smaller in area; the ratio is printed by ``make corners``.
+     - ``coarse_step``, ``coarse_range_up`` and ``coarse_range_down``, tests/test_corners.py.
+   * - 51
+     - The lighter tank let the low-frequency mode grow again at the lightest tank (band 0,
+       coarse 0, fine 0) at isel 7 and slow_cold: two growing modes.
+     - high
+     - None yet. The mode's damping comes from the core (doc/failures/low_frequency_mode.md),
+       and the gm ratio gained by the lighter tank could pay for a smaller coupling MIM.
+     - ``single_mode_extreme`` (pending).

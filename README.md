@@ -288,42 +288,41 @@ stands in: netgen matches the simulated netlist (and the unit's) against the sch
 0 mismatches; device sizes are not compared by it), and every Magic marker outside the kit cells'
 finger squares or of another rule is counted (drc_own, 0).
 
-The macro's fine rows in `signoff/trimclock.toml` still run on the schematic, with its wire-load
-estimates, because the drawn bank misses its span:
+The macro simulates the bank from this extraction: `signoff/trimclock.toml` gives fine_bank and
+fine_unit their layout and extracted netlist, and `make layout` runs before every signoff run.
+The fixed tank MIM of the coarse bank is gone, since the bank's tank wiring now takes its place,
+and the top's wire-load estimate keeps only the run from the core to the fine bank's edge (10 fF a
+tank node). `tools/flatten_netlist.py --merge-caps` joins the extraction's parallel capacitors
+(10,854 into 3,746 on the first drawing, every net's totals kept), which took the pushing bench
+from 75 to 64 s against 43 s on the schematic bank (signoff sim at typical, commit 92c7aa0).
 
-| Row (fine benches) | Limit | Schematic, run K | Extraction, run D | Change |
-|---|---|---|---|---|
-| fine_step, typical | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.11 to 1.41 | about -37% |
-| fine_step, slow_cold | 1.4 to 2.8 ppm | 1.48 to 2.00 | 1.01 to 1.32 | about -33% |
-| fine_step, fast_hot | 1.4 to 2.8 ppm | 1.92 to 2.48 | 1.17 to 1.46 | about -40% |
-| fine_span, least over coarse codes | at least 180 ppm | 223 / 192 / 250 | 143 / 131 / 151 | -36% / -32% / -39% |
-| fine_step_mismatch (8 samples) | 1.4 to 2.8 ppm | 1.90 to 2.05 | 1.20 to 1.28 | about -37% |
-| fine_sum (own) | -0.1 to 0.1 ppm | -0.021 to 0.042 | 6.2 to 11.4 | unit copies 4 to 7% below the whole bank |
-| fine_span_drawn (fine_bank.toml, whole bank at coarse 8) | at least 180 ppm | | 168.9 / 155.7 / 178.0 | |
+| Figure (extracted, typical / slow_cold / fast_hot) | Limit | Value | Run |
+|---|---|---|---|
+| Tank metal, res_p and res_n (tank_metal, typical only) | at most 200 fF | 330.6 and 309.9 fF | signoff sim of tank_metal on 79580bf |
+| Unit switched capacitance from res_p at 2 GHz (unit_switch) | | 0.355 / 0.391 / 0.307 fF | signoff sim of unit_switch on 79580bf |
+| Unit off and on capacitance (unit_switch) | | 4.42 and 4.78 / 4.93 and 5.33 / 3.94 and 4.24 fF | the same |
+| Fine span at coarse 8, whole bank in the macro (fine_span_drawn) | at least 180 ppm | 257.6 / 247.6 / 258.6 | signoff sim of fine_span_mid on 79580bf |
 
-Spans are given as typical / slow_cold / fast_hot. Run D is `make drawn-fine`
-(`signoff sim benches/drawn.toml fine_ac fine_mid`, every corner and the eight samples) on the
-layout of commit e90791b, with the rest of the macro schematic and the top's wire-load estimates
-still in. fine_span_drawn is from run P, `signoff run signoff/fine_bank.toml` on the same commit.
-None of the macro's rows in `signoff/trimclock.toml` is simulated on the extraction: only
-fine_span_drawn, lvs_own and drc_own in `signoff/fine_bank.toml` are.
+The macro's fine rows on the extraction are in the results table below. The tank metal is over
+its budget: each unit still carries about 2.4 fF on each tank node from its lane and the stubs
+to its three C0 cells, and the row is pending. The unit was redrawn with three C0 cells and one
+C1 cell a half, the C1 cell turned so that its lighter terminal is on the inner node, because the
+extracted unit of five cells switched only 0.305 fF against 0.39 fF in the schematic; the
+schematic unit now switches 0.486 fF at typical, since its C1 is sized for the extraction's
+inner-node wiring. The attempts are in `doc/attempts/fine_span_drawn.md` and the figures in
+`doc/failures/fine_bank_layout.md`.
 
-The extraction adds about 3 fF between each tank node and vss for every unit (378 fF on res_p
-and 374 fF on res_n in all, with 36 fF to the code lines on each), against the 20 fF estimated in
-the top for both banks. A unit alone switches 20% less (0.32 against 0.40 fF at 2 GHz), since its inner nodes carry about
-4.7 fF more to ground, and the tank grows by about 0.2 pF differentially, which lowers every
-unit's pulling further: the steps fall by about a third in all.
-Three routings are recorded in `doc/attempts/fine_span_drawn.md`, and the row is pending. In run D
-the fine benches built the steps from copies of the unit extracted alone, which lacks its
-neighbours' coupling, and read 4 to 7% less span than the whole bank switched in the macro
-(fine_sum). They now take every code from the extracted bank run alone, and fine_sum reads
--0.0032 to 0.0004 ppm at typical, 0.0008 to 0.0009 ppm at slow_cold and -0.017 to 0.041 ppm at
-fast_hot (run E, see Run times, and signoff sim of fine_ac at slow_cold and fast_hot on
-commit 23b4ea4).
-Both tank nodes carry the same wiring to within 4 fF (431 and 427 fF in all). Magic's
-hierarchical extraction is not exact at that level: drawing the vss plate beside lane 0 also
-moved res_p's wiring by 30 fF (7%), 17 um from any res_p wire, so the extracted wiring carries
-about that uncertainty (doc/failures/fine_bank_layout.md).
+fine_ac and fine_mid take every thermometer code's change from the extracted bank run alone at the
+macro's operating point, so each code carries its neighbours' coupling, and fine_sum checks the
+sum against the whole bank switched in the macro. With the fixed MIM gone the coarse units were
+made 6% smaller in area, and the resonator's fm was scaled by 2000.99/2002.42 to keep mid code
+at the running carrier of the schematic tuning (benches/resonator.spice). The coarse step's
+slow_cold over fast_hot ratio is printed by `make corners` from a run's values: 1.03 in run W
+with the fixed MIM, 1.10 (1.14 largest over smallest) on the drawn bank by signoff sim of tank_ac
+on 6dd0f16, against about 1.12 by calculation, because the wiring that replaced the MIM carries no capacitor corner. The narrower spread
+of the untrimmed carrier that this shows is not counted toward the band reach, since metal moves
+in silicon. Magic's hierarchical extraction of this array is uncertain by about 25 fF a tank node
+(doc/failures/fine_bank_layout.md).
 
 ## Results
 

@@ -28,3 +28,10 @@ at fast_hot far more (a 691 ohm gate resistor gave 1.35 at the heaviest tank).
 **Fix.** The core pair stays at 48 um and the bias keeps its rise with temperature, so slow_cold
 runs at 600 uA a branch. The earlier cells passed with almost no margin, and the present ones
 keep 0.11 mS. tank_ac counts the modes at every corner.
+
+**Seen again with the drawn fine bank.** With the fixed tank MIM removed and the bank's
+extraction in the macro, tank_extra at slow_cold counted two growing modes at the lightest tank
+at isel 7 (signoff sim on 6dd0f16). The low crossing sits at 447 MHz with -0.007 mS, where the
+heavier tank had +0.11 mS. The lighter tank raised every gm ratio (2.75 at least at slow_cold
+against 2.52), so a smaller coupling MIM or a shorter gate resistor can now be traded for the
+damping. Not done yet: the row is pending.
