@@ -115,28 +115,36 @@ def figures(drive_p, drive_n):
     }
 
 
-def run(folder, header, netlist, vdd, tank, vbank):
+def run_beside_schematic(folder, header, netlist, name, make_deck, outputs, vdd, tank, vbank):
+    """Write and run the deck NAME.sp of the extracted cell beside the renamed schematic bank."""
     folder = Path(folder)
     for path in (header, netlist):
         if not Path(path).is_file():
             raise TankMetalError(f"{path} is missing")
-    cells = "\n".join((ROOT / "cells" / name).read_text() for name in ("fine_unit.spice", "fine_bank.spice"))
-    (folder / "tank_metal_schematic.spice").write_text(schematic(cells))
+    cells = "\n".join((ROOT / "cells" / cell).read_text() for cell in ("fine_unit.spice", "fine_bank.spice"))
+    (folder / f"{name}_schematic.spice").write_text(schematic(cells))
     if not (folder / ".spiceinit").exists():
         (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    for name in ("tank_metal_p", "tank_metal_n"):
-        (folder / name).unlink(missing_ok=True)
-    (folder / "tank_metal.sp").write_text(deck(header, netlist, folder / "tank_metal_schematic.spice", vdd, tank, vbank))
-    with open(folder / "tank_metal.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "tank_metal.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "tank_metal.log").read_text()
-    if result.returncode != 0 or "tank_metal_done = 1" not in text or re.search(r"^Error", text, re.M):
-        raise TankMetalError(f"the banks did not run, see {folder / 'tank_metal.log'}")
-    return figures(folder / "tank_metal_p", folder / "tank_metal_n")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    (folder / f"{name}.sp").write_text(make_deck(header, netlist, folder / f"{name}_schematic.spice", vdd, tank, vbank))
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    if result.returncode != 0 or f"{name}_done = 1" not in text or re.search(r"^Error", text, re.M):
+        raise TankMetalError(f"{name} did not run, see {folder / (name + '.log')}")
+    return [folder / output for output in outputs]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meas.tank_metal")
+def run(folder, header, netlist, vdd, tank, vbank):
+    outputs = run_beside_schematic(folder, header, netlist, "tank_metal", deck, ("tank_metal_p", "tank_metal_n"),
+                                   vdd, tank, vbank)
+    return figures(*outputs)
+
+
+def command_main(argv, program, run_bench):
+    """A command bench of signoff: --tank and --vbank, then signoff's environment."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {program}")
     parser.add_argument("--tank", type=float, required=True, help="tank common mode, V")
     parser.add_argument("--vbank", type=float, required=True, help="vbank, V")
     arguments = parser.parse_args(argv)
@@ -149,13 +157,17 @@ def main(argv=None):
         print(f"error: signoff's environment is incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        values = run(folder, header, netlist, vdd, arguments.tank, arguments.vbank)
+        values = run_bench(folder, header, netlist, vdd, arguments.tank, arguments.vbank)
     except (TankMetalError, DataError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv=None):
+    return command_main(argv, "meas.tank_metal", run)
 
 
 if __name__ == "__main__":

@@ -5,17 +5,12 @@ signoff/fine_bank.toml whose cell is fine_unit. Both units are driven on res_p t
 2 GHz with res_n held through 50 ohm at the same level, once with the code low and once high.
 """
 
-import argparse
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from .spicedata import DataError, read_ac
-from .tank_metal import FREQUENCY, HOLD, ROOT, SOURCE, SPICEINIT, TankMetalError, schematic
+from .tank_metal import FREQUENCY, HOLD, SOURCE, command_main, run_beside_schematic
 
 UNITS = ("extracted", "schematic")
 STATES = ("off", "on")
@@ -76,46 +71,13 @@ def figures(run_off, run_on):
 
 
 def run(folder, header, netlist, vdd, tank, vbank):
-    folder = Path(folder)
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise TankMetalError(f"{path} is missing")
-    cells = "\n".join((ROOT / "cells" / name).read_text() for name in ("fine_unit.spice", "fine_bank.spice"))
-    (folder / "unit_switch_schematic.spice").write_text(schematic(cells))
-    if not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    for state in STATES:
-        (folder / f"unit_switch_{state}").unlink(missing_ok=True)
-    (folder / "unit_switch.sp").write_text(deck(header, netlist, folder / "unit_switch_schematic.spice", vdd, tank, vbank))
-    with open(folder / "unit_switch.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "unit_switch.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "unit_switch.log").read_text()
-    if result.returncode != 0 or "unit_switch_done = 1" not in text or re.search(r"^Error", text, re.M):
-        raise TankMetalError(f"the units did not run, see {folder / 'unit_switch.log'}")
-    return figures(folder / "unit_switch_off", folder / "unit_switch_on")
+    outputs = run_beside_schematic(folder, header, netlist, "unit_switch", deck,
+                                   tuple(f"unit_switch_{state}" for state in STATES), vdd, tank, vbank)
+    return figures(*outputs)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meas.unit_switch")
-    parser.add_argument("--tank", type=float, required=True, help="tank common mode, V")
-    parser.add_argument("--vbank", type=float, required=True, help="vbank, V")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"error: signoff's environment is incomplete: {error}", file=sys.stderr)
-        return 2
-    try:
-        values = run(folder, header, netlist, vdd, arguments.tank, arguments.vbank)
-    except (TankMetalError, DataError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_main(argv, "meas.unit_switch", run)
 
 
 if __name__ == "__main__":
