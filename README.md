@@ -489,10 +489,20 @@ signoff's own check times and `time`.
 | make layout | Magic draws and extracts the fine bank and its unit, flattened | once before signoff | 1 (and once in the layout fault's copy) | 0.15 | P |
 | fine_span_mid | macro at coarse 8 with the extracted bank, fine 0 and 128 | 1 op, 3 AC | 3 corners | 0.6 | P |
 | layout_checks | netgen on the bank and the unit, Magic's full DRC of the bank | one match, one rule check | 1 | 1.5 | P |
+| tank_metal | extracted and schematic bank alone at fine 0, each tank node driven in turn | 2 AC | 1 | under 0.2 | DB-S |
+| unit_switch | extracted and schematic unit alone, code low and high | 2 AC | 1 | under 0.1 | DB-S |
 | fine_bank drawn checks | signoff's DRC, LVS and pex of the bank and the unit | | 1 | about 1 | P |
 | model_check | macro at every coarse code, then the banks alone | 1 op, 18 AC; 21 AC of the banks alone | 3 corners | 2.3 to 2.8 | X |
 | trim | macro from the steady record, banks alone, then the controller's bench at 21 errors | 10,000 points at 2 ps; 21 AC; 21 trims | 6 (3 corners, 3 fault reruns) | 10.8 to 11.5 | X |
 | phase_noise | macro at mid code with its resonator, two check circuits | 4 AC, 4 noise | 3 corners | 0.6 to 0.8 | Z |
+
+Run DB-S is signoff sim of tank_metal and unit_switch at typical on 6dd0f16's tree, each a few
+seconds. With the extracted bank in the macro (merged capacitors, commit 92c7aa0, typical, an
+ngspice deck of tank_ac's run folder timed by ngspice's own analysis times with one other run
+beside it), the first op took 1.87 s, the first AC of 201 points 5.09 s, a later op 3.24 s and a
+later AC 4.66 s, against 1.19, 4.02, 2.78 and 4.29 s with the schematic bank and the fixed MIM;
+the whole deck took 20.4 s against 14.4 s. tank_ac at typical then took 5.5 minutes with one to
+three other runs sharing the machine.
 
 Run E is signoff sim of fine_ac at typical and of fine_mid at typical with two samples on
 commit 23b4ea4, with the extracted fine bank and two to four other runs sharing the machine,
