@@ -26,3 +26,9 @@ the sense device widened (6da6645, doc/failures/startup_sense.md) sample 1 falls
 samples 1.96 to 4.07), so the row stays pending with that figure. The next step would be a
 larger pair that keeps the current's slope, for example a larger K ratio with a longer xrbm, which
 was not tried.
+
+## With the drawn fine bank
+
+With the fixed tank MIM removed and the drawn bank's extraction in the macro, the tank is lighter
+and every ratio rose: the eight samples read 2.14 to 4.39 in run DB (`.ci/run` on df431b8), so
+the row is met. Nothing in the bias changed.
