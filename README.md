@@ -327,56 +327,55 @@ in silicon. Magic's hierarchical extraction of this array is uncertain by about 
 ## Results
 
 Only SIGNOFF PASS is signed off, and the macro is not signed off yet. The rows of
-`signoff/trimclock.toml` are from schematic netlists with kit devices, junction areas and
-estimated wire loads, except the controller's rows, which come from its logic benches and the
-stock flow, and the model's rows, which come from the Python model on block simulations of the
-schematic. The rows of `signoff/fine_bank.toml` (fine_span_drawn, lvs_own, drc_own) are from the
-drawn fine bank's extraction, fine_span_drawn with the schematic core. All come from run W, which
-is `.ci/run` on a fresh clone of commit 0cf46f5 with an empty HOME. Its verdicts were SIGNOFF OPEN
-for both configurations: every failure is on the pending list, and the faults checks caught all
-five planted faults (four in trimclock, one in fine_bank). Every row's worst figure that run M
-also had (`.ci/run` on 00ec67d) equals run M's to the printed digit, except flow_setup (0.823 ns
-against 0.461 ns; the controller's fail rule changed) and flow_hold (0.116 against 0.115 ns).
-Where a cell gives a range over a corner that run W did not print separately, it is run M's.
+`signoff/trimclock.toml` are from the drawn fine bank's extraction (capacitance only) with the
+other blocks' schematic netlists, kit devices, junction areas and estimated wire loads, except
+the controller's rows (logic benches and the stock flow) and the model's rows (the Python model
+on block simulations of the same netlists). All figures are from run DB, `.ci/run` on a fresh
+clone of commit df431b8 with an empty HOME. It ended SIGNOFF OPEN for fine_bank and SIGNOFF FAIL
+for trimclock, for one reason only: gm_ratio_mismatch was met and its row was still on the
+pending list. The row was removed in the next commit, and no full CI run was made on that commit.
+The faults checks caught all five planted faults.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
-| gm_ratio | at least 2 | 2.77 | 2.45 | 2.84 | W | met |
-| gm_ratio_mismatch | at least 2 | 1.96 (sample 1), samples 1.96 to 4.07 | | | W | pending |
-| gm_ratio_heaviest (own) | at least 2 | 1.9995 | 1.73 | 2.11 | W | pending |
-| single_mode | exactly 1 | 1 | 1 | 1 | W | met |
-| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | W | met |
-| single_mode_extreme (own) | exactly 1 | 1 | 1 | 1 | W | met |
-| coarse_range_up | at least 1024 ppm | 1098 | 1125 | 1074 | W | met |
-| coarse_range_down | at least 1024 ppm | 1080 | 1089 | 1075 | W | met |
-| coarse_step | at most 150 ppm | 133.7 to 138.0 | 133.8 to 142.5 | 133.8 to 134.8 | W | met |
-| coarse_step_mismatch | at most 150 ppm | 130.6 to 139.3 (8 samples) | | | W | met |
-| band_step (own) | 850 to 1400 ppm | 1083 to 1104 | 1042 to 1082 | 1112 to 1146 | W | met |
-| fine_step | 1.4 to 2.8 ppm | 1.72 to 2.27 | 1.48 to 2.00 | 1.92 to 2.48 | W | met |
-| fine_span | at least 180 ppm | 223 | 192 | 250 | W | met |
-| fine_step_mismatch | 1.4 to 2.8 ppm | 1.90 to 2.05 (8 samples) | | | W | met |
-| fine_step_stretch | at most 2.0 ppm | 2.27 | 2.00 | 2.48 | W | stretch, missed |
-| fine_sum (own) | -0.1 to 0.1 ppm | -0.004 to -0.0004 | -0.0003 to 0.00002 | -0.021 to 0.042 | W | met |
-| pushing | at most 20 ppm | 9.0 | 6.4 | 14.5 | W | met |
-| supply_current | at most 6 mA | 2.48 mA | | | W | met |
-| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.60 us | W | met |
-| startup_tau | at most 250 ns | 91.0 ns | 109.3 ns | 85.6 ns | W | met |
-| output_frequency | 499.85 to 500.15 MHz | 500.035 MHz | | | W | met |
-| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0001 | 4.0000 | W | met |
-| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | W | met |
-| amplitude_drift (own) | -3 to 3 % | 0.56 | 0.20 | 0.84 | W | met |
-| model_agreement | -10 to 10 ppm | -0.053 to 0.070 over the three corners (51 codes) | | | W | met, model and schematic |
-| trim_residual | -3 to 3 ppm | -0.92 to 1.61 | -0.89 to 1.45 | -0.47 to 1.61 | W | met, model with the controller's bench |
-| phase_noise | at most -118 dBc/Hz | -99.86 | -102.65 | -97.55 | W | pending, model estimate (thermal term alone -125.14 / -126.34 / -123.33) |
-| phase_noise_stretch | at most -126 dBc/Hz | -99.86 | -102.65 | -97.55 | W | stretch, missed |
-| rtl_bench | 0 failures | 0 of 284 cases and the prescaler | | | W | met |
-| rtl_reset | 0 unknown outputs | 0 | | | W | met |
-| flow_violations | 0 | 0 | | | W | met |
-| flow_setup | at least 0 ns | 0.823 ns, worst of ss_100C_1v60 and ff_n40C_1v95 | | | W | met |
-| flow_hold | at least 0 ns | 0.116 ns, worst of both | | | W | met |
-| fine_span_drawn (fine_bank) | at least 180 ppm | 168.9 | 155.7 | 178.0 | W | pending, extracted |
-| lvs_own (own, fine_bank) | 0 mismatches | 0 (bank and unit) | | | W | met, extracted |
-| drc_own (own, fine_bank) | 0 markers | 0 | | | W | met, drawn |
+| gm_ratio | at least 2 | 3.02 | 2.76 | 3.03 | DB | met |
+| gm_ratio_mismatch | at least 2 | samples 2.14 to 4.39 | | | DB | met |
+| gm_ratio_heaviest (own) | at least 2 | 2.16 | 1.92 | 2.22 | DB | pending |
+| single_mode | exactly 1 | 1 | 1 | 1 | DB | met |
+| single_mode_isel7 (own) | exactly 1 | 1 | 1 | 1 | DB | met |
+| single_mode_extreme (own) | exactly 1 | 1 | 2 (lightest tank, isel 7) | 1 | DB | pending |
+| coarse_range_up | at least 1024 ppm | 1095 | 1159 | 1035 | DB | met |
+| coarse_range_down | at least 1024 ppm | 1081 | 1123 | 1041 | DB | met |
+| coarse_step | at most 150 ppm | 134.2 to 137.4 | 138.3 to 146.3 | 128.4 to 130.5 | DB | met |
+| coarse_step_mismatch | at most 150 ppm | 131.0 to 138.7 (8 samples) | | | DB | met |
+| coarse step slow_cold over fast_hot (make corners) | | mean 1.10, largest over smallest 1.14 | | | DB | printed |
+| band_step (own) | 850 to 1400 ppm | 1156 to 1190 | 1141 to 1203 | 1165 to 1194 | DB | met |
+| fine_step | 1.4 to 2.8 ppm | 1.75 to 2.36 | 1.66 to 2.30 | 1.77 to 2.34 | DB | met, extracted |
+| fine_span | at least 180 ppm | 230 | 218 | 234 | DB | met, extracted |
+| fine_step_mismatch | 1.4 to 2.8 ppm | 1.89 to 2.13 (8 samples) | | | DB | met, extracted |
+| fine_step_stretch | at most 2.0 ppm | 2.36 | 2.30 | 2.34 | DB | stretch, missed |
+| fine_sum (own) | -0.1 to 0.1 ppm | -0.002 to 0.0003 | 0.0007 to 0.0008 | -0.020 to 0.045 | DB | met, extracted |
+| pushing | at most 20 ppm | 9.5 | 7.0 | 14.2 | DB | met |
+| supply_current | at most 6 mA | 2.48 mA | | | DB | met |
+| bias_startup | at most 20 us | 0.68 us | 0.89 us | 0.59 us | DB | met |
+| startup_tau | at most 250 ns | 80.6 ns | 92.0 ns | 79.2 ns | DB | met |
+| output_frequency | 499.85 to 500.15 MHz | 499.981 MHz | | | DB | met |
+| divide_ratio | 3.99 to 4.01 | 4.0001 | 4.0002 | 4.0000 | DB | met |
+| swing_margin (own) | at least 2 | 7.04 | 8.16 | 8.50 | DB | met |
+| amplitude_drift (own) | -3 to 3 % | 0.27 | 0.26 | 0.96 | DB | met |
+| model_agreement | -10 to 10 ppm | -0.061 to 0.060 | -0.072 to 0.076 | -0.061 to 0.053 | DB | met, model and extracted bank |
+| trim_residual | -3 to 3 ppm | -0.65 to 1.40 | -1.16 to 1.53 | -0.44 to 1.64 | DB | met, model with the controller's bench |
+| phase_noise | at most -118 dBc/Hz | -99.23 | -101.77 | -97.19 | DB | pending, model estimate |
+| rtl_bench | 0 failures | 0 of 284 cases | | | DB | met |
+| rtl_reset | 0 unknown outputs | 0 | | | DB | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns | 0, 0.823 ns, 0.116 ns | | | DB | met |
+| fine_span_drawn (fine_bank) | at least 180 ppm | 260.1 | 250.0 | 261.0 | DB | met, extracted |
+| tank_metal (own, fine_bank) | at most 200 fF | 330.6 | | | DB | pending, extracted |
+| lvs_own, drc_own (own, fine_bank) | 0 | 0, 0 | | | DB | met |
+
+Run DB took 87.7 minutes of wall time and 520 CPU-minutes on 8 cores (31,039 s of user time,
+`/usr/bin/time` around `.ci/run`), over CI's budget of 50 minutes and 350 CPU-minutes (ci_budget
+on the pending list). The earlier run W, on the schematic bank, follows.
 
 Run W took 91.4 minutes of wall time and 520 CPU-minutes on 8 cores (31,051 s of user and
 160 s of system time, read by `/usr/bin/time` around `.ci/run`): 1.2 minutes of pytest, about
