@@ -10,11 +10,12 @@ net and across the tank.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from model import alone
 
 from .spicedata import DataError, read_ac
 
@@ -24,7 +25,6 @@ SOURCE = 50.0
 HOLD = 5.0
 CODES = 128
 BANKS = ("extracted", "schematic")
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
 class TankMetalError(Exception):
@@ -116,24 +116,19 @@ def figures(drive_p, drive_n):
 
 
 def run_beside_schematic(folder, header, netlist, name, make_deck, outputs, vdd, tank, vbank):
-    """Write and run the deck NAME.sp of the extracted cell beside the renamed schematic bank."""
-    folder = Path(folder)
+    """Run the extracted cell beside the renamed schematic bank in the folder NAME of the run."""
     for path in (header, netlist):
         if not Path(path).is_file():
             raise TankMetalError(f"{path} is missing")
-    cells = "\n".join((ROOT / "cells" / cell).read_text() for cell in ("fine_unit.spice", "fine_bank.spice"))
-    (folder / f"{name}_schematic.spice").write_text(schematic(cells))
-    if not (folder / ".spiceinit").exists():
-        (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    work = Path(folder) / name
+    work.mkdir(exist_ok=True)
     for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    (folder / f"{name}.sp").write_text(make_deck(header, netlist, folder / f"{name}_schematic.spice", vdd, tank, vbank))
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or f"{name}_done = 1" not in text or re.search(r"^Error", text, re.M):
-        raise TankMetalError(f"{name} did not run, see {folder / (name + '.log')}")
-    return [folder / output for output in outputs]
+        (work / output).unlink(missing_ok=True)
+    cells = "\n".join((ROOT / "cells" / cell).read_text() for cell in ("fine_unit.spice", "fine_bank.spice"))
+    (work / "schematic.spice").write_text(schematic(cells))
+    alone.ngspice(work, make_deck(header, netlist, work / "schematic.spice", vdd, tank, vbank), f"{name}_done",
+                  TankMetalError)
+    return [work / output for output in outputs]
 
 
 def run(folder, header, netlist, vdd, tank, vbank):

@@ -83,17 +83,23 @@ def deck(run_deck, values, circuit=BANKS):
                      + [".end", ""])
 
 
+def ngspice(work, deck_text, marker, error=ModelError):
+    """Run deck_text as alone.sp in work under signoff's start-up lines; raise error unless it ends."""
+    work = Path(work)
+    (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    (work / "alone.sp").write_text(deck_text)
+    with open(work / "alone.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "alone.log").read_text()
+    if result.returncode != 0 or f"{marker} = 1" not in text or re.search(r"^Error", text, re.M):
+        raise error(f"{marker.removesuffix('_done')} did not run, see {work / 'alone.log'}")
+
+
 def run(folder, circuit=BANKS):
     """Run a circuit alone for the deck's run in folder; returns the folder of its files."""
     folder = Path(folder)
     work = folder / circuit.name
     work.mkdir(exist_ok=True)
-    (work / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     values = operating_point(folder / circuit.operating_point)
-    (work / "alone.sp").write_text(deck(folder / "run.sp", values, circuit))
-    with open(work / "alone.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "alone.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    text = (work / "alone.log").read_text()
-    if result.returncode != 0 or f"{circuit.name}_done = 1" not in text or re.search(r"^Error", text, re.M):
-        raise ModelError(f"{circuit.name} did not run, see {work / 'alone.log'}")
+    ngspice(work, deck(folder / "run.sp", values, circuit), f"{circuit.name}_done")
     return work

@@ -45,18 +45,11 @@ def test_missing_run_fails(tmp_path):
         unit_switch.figures(off, tmp_path / "absent")
 
 
-def test_garbled_run_fails(tmp_path):
+@pytest.mark.parametrize("line", ["2e9 0.9 nan 2e9 0.9 -0.1", "1e9 0.9 -0.1 1e9 0.9 -0.1"], ids=["garbled", "other_frequency"])
+def test_bad_on_run_fails(tmp_path, line):
     off = write_run(tmp_path / "off", 4.4e-15, 1.8e-15)
     on = tmp_path / "on"
-    on.write_text("2e9 0.9 nan 2e9 0.9 -0.1\n")
-    with pytest.raises(DataError):
-        unit_switch.figures(off, on)
-
-
-def test_other_frequency_fails(tmp_path):
-    off = write_run(tmp_path / "off", 4.4e-15, 1.8e-15)
-    on = tmp_path / "on"
-    on.write_text("1e9 0.9 -0.1 1e9 0.9 -0.1\n")
+    on.write_text(line + "\n")
     with pytest.raises(DataError):
         unit_switch.figures(off, on)
 
