@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import envelope
-from meas.spicedata import DataError, read_tran
+from meas import carrier, envelope
+from meas.spicedata import DataError, read_tran, tank_admittance
 
 from . import alone, blocks, tank
 from .resonator import ModelError
@@ -23,6 +23,7 @@ TARGET_HZ = 2.0e9
 ERRORS_PPM = "-1000:1000:100"
 SETTLE = 10e-9  # the kick's own transient
 BANDS, COARSE_CODES, FINE_CODES = 5, 17, 129
+COARSE_BANDS = ROOT / "benches" / "coarse_bands.spice"
 
 NUMBER = r"([-+]?\d+(?:\.\d+)?)"
 CASE = re.compile(rf"^case (\S+) error_ppm={NUMBER} band=(\d+) coarse=(\d+) fine=(\d+) count_error_ppm={NUMBER} "
@@ -129,6 +130,76 @@ def run_controller(folder, table_path, label, errors=ERRORS_PPM):
     return parse_cases(run.stdout, label)
 
 
+# COARSE STEPS AT THE KEPT BANDS
+
+def kept_bands(cases):
+    """Bands that the band search kept over the sweep, each once, lightest first."""
+    bands = sorted({case["codes"][0] for case in cases})
+    if not bands or not all(0 <= band < BANDS for band in bands):
+        raise TrimError(f"kept bands {bands} are not band codes")
+    return bands
+
+
+def circuit_lines(run_deck):
+    """A deck's run without its title, control blocks and .end: the circuit as simulated."""
+    try:
+        lines = Path(run_deck).read_text().splitlines()[1:]
+    except OSError as error:
+        raise TrimError(f"{run_deck}: {error}") from error
+    kept, inside = [], False
+    for line in lines:
+        word = line.strip().lower()
+        if word == ".control":
+            if inside:
+                raise TrimError(f"{run_deck}: .control inside a control block")
+            inside = True
+        elif word == ".endc":
+            if not inside:
+                raise TrimError(f"{run_deck}: .endc outside a control block")
+            inside = False
+        elif not inside and word != ".end":
+            # The run's own files are included from its folder, not the one this deck runs in
+            parts = line.split(maxsplit=1)
+            if len(parts) == 2 and parts[0].lower() == ".include" and not Path(parts[1]).is_absolute():
+                line = f".include {Path(run_deck).resolve().parent / parts[1]}"
+            kept.append(line)
+    if inside or not any(line.lower().startswith("xres ") for line in kept):
+        raise TrimError(f"{run_deck}: no whole circuit with its resonator xres")
+    return kept
+
+
+def coarse_bands_deck(run_deck, bands, starts):
+    """The run's circuit with the control block of benches/coarse_bands.spice at the given bands,
+    each swept from the given carrier estimate at coarse 0."""
+    return "\n".join(["coarse steps at the kept bands"] + circuit_lines(run_deck)
+                     + [".control", "compose kept values " + " ".join(str(band) for band in bands),
+                        "compose start values " + " ".join(f"{hz:.6e}" for hz in starts), ".endc",
+                        f".include {COARSE_BANDS}", ".end", ""])
+
+
+def band_carriers(folder, band):
+    """AC carrier at every coarse code of one band from the files of benches/coarse_bands.spice."""
+    found = []
+    for code in range(COARSE_CODES):
+        frequency, total, _ = tank_admittance(Path(folder) / f"band_coarse_{100 * band + code}")
+        found.append(carrier.carrier(frequency, total, frequency[0], frequency[-1]))
+    return np.array(found)
+
+
+def coarse_steps_at(folder, model, bands):
+    """Run the macro at every coarse code of each band and return each band's steps in ppm."""
+    work = Path(folder) / "coarse_bands"
+    work.mkdir(exist_ok=True)
+    starts = [model.carrier(band, 0, REFERENCE[2]) for band in bands]
+    alone.ngspice(work, coarse_bands_deck(Path(folder) / "run.sp", bands, starts), "coarse_bands_done",
+                  error=TrimError)
+    steps = {}
+    for band in bands:
+        frequencies = band_carriers(work, band)
+        steps[band] = carrier.steps_ppm(frequencies, frequencies[8])
+    return steps
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
@@ -159,6 +230,13 @@ def main(argv):
     if window:
         emit("window_low_ppm", window[0])
         emit("window_high_ppm", window[1])
+
+    # Every step that the coarse search can walk at each band that a trim kept
+    for band, steps in coarse_steps_at(folder, model, kept_bands(cases)).items():
+        emit("kept_band", band)
+        emit(f"coarse_step_band{band}_max_ppm", steps.max())
+        for step in steps:
+            emit("coarse_step_kept_ppm", step)
     return 0
 
 

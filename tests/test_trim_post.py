@@ -99,3 +99,82 @@ def test_window_stops_at_the_first_miss_on_either_side():
 def test_window_of_a_clean_sweep_and_of_a_missed_centre():
     assert trim.trimmed_window([case(e, 0.5) for e in (-200, -100, 0, 100, 200)]) == (-200, 200)
     assert trim.trimmed_window([case(-100, 0.5), case(0, 5.0), case(100, 0.5)]) is None
+
+
+def kept(*bands):
+    return [{"codes": (band, 8, 64)} for band in bands]
+
+
+def test_kept_bands_each_once_lightest_first():
+    assert trim.kept_bands(kept(2, 1, 2, 0, 1)) == [0, 1, 2]
+    assert trim.kept_bands(kept(3)) == [3]
+
+
+@pytest.mark.parametrize("cases", [[], kept(5), kept(2, -1)])
+def test_no_band_or_a_band_outside_the_codes_fails(cases):
+    with pytest.raises(trim.TrimError):
+        trim.kept_bands(cases)
+
+
+RUN_DECK = """* run at tt
+.include /kit/models.spice
+.include cells.spice
+xres res_p res_n bvd vkick=1
+iblock_probe res_n res_p dc 0 ac 1
+.control
+op
+.endc
+.options method=trap
+.control
+tran 2p 20n
+.endc
+.param vdd=1.8
+.end
+"""
+
+
+def test_circuit_keeps_every_line_outside_the_controls(tmp_path):
+    (tmp_path / "run.sp").write_text(RUN_DECK)
+    lines = trim.circuit_lines(tmp_path / "run.sp")
+    assert lines == [".include /kit/models.spice", f".include {tmp_path.resolve() / 'cells.spice'}",
+                     "xres res_p res_n bvd vkick=1", "iblock_probe res_n res_p dc 0 ac 1",
+                     ".options method=trap", ".param vdd=1.8"]
+    deck = trim.coarse_bands_deck(tmp_path / "run.sp", [0, 1], [2.0031e9, 2.0008e9])
+    assert "compose kept values 0 1\ncompose start values 2.003100e+09 2.000800e+09\n.endc" in deck
+    assert deck.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("text", [
+    RUN_DECK.replace(".endc\n.options", ".options"),
+    RUN_DECK.replace(".control\nop\n", "op\n"),
+    RUN_DECK.replace("xres res_p res_n bvd vkick=1\n", ""),
+])
+def test_unbalanced_controls_or_no_resonator_fail(tmp_path, text):
+    (tmp_path / "run.sp").write_text(text)
+    with pytest.raises(trim.TrimError):
+        trim.circuit_lines(tmp_path / "run.sp")
+    with pytest.raises(trim.TrimError):
+        trim.circuit_lines(tmp_path / "missing.sp")
+
+
+def test_band_carriers_and_steps_of_a_known_tank(tmp_path):
+    # A parallel LC with -1 mS across it at every coarse code, its C rising by 1 fF a code, so
+    # each step is about half of 1 fF over 2 pF, 250 ppm
+    expected = []
+    inductance = 1 / ((2 * np.pi * 2.0e9) ** 2 * 2e-12)
+    for code in range(17):
+        c = 2e-12 + code * 1e-15
+        f0 = 1 / (2 * np.pi * np.sqrt(inductance * c))
+        expected.append(f0)
+        frequency = np.linspace(f0 - 1e6, f0 + 1e6, 201)
+        w = 2 * np.pi * frequency
+        admittance = -1e-3 + 1j * (w * c - 1 / (w * inductance))
+        voltage = 1 / admittance
+        np.savetxt(tmp_path / f"band_coarse_{100 + code}",
+                   np.column_stack([frequency, voltage.real, voltage.imag, frequency, 0 * w, 0 * w]))
+    frequencies = trim.band_carriers(tmp_path, 1)
+    steps = np.diff(-frequencies) / frequencies[8] * 1e6
+    assert frequencies == pytest.approx(expected, rel=1e-8)
+    assert np.all((steps > 247) & (steps < 251))
+    with pytest.raises(DataError):
+        trim.band_carriers(tmp_path, 2)

@@ -189,7 +189,7 @@ s instead of 3.5 s, which is why the banks run apart.
 | Bench | What runs | Row |
 |---|---|---|
 | model_check | block runs, and the macro's AC at every coarse code (1 op and 18 ACs of the macro, 21 ACs of the banks alone) | model_agreement: the model's offset against coarse code less the macro's, within 10 ppm |
-| trim | block runs, a 20 ns transient of the macro at mid code from the corner's recorded steady state, then the controller's Verilator bench on the model's running-carrier table for errors of -1000 to +1000 ppm in 100 ppm steps | trim_residual: each trim's final error against 2 GHz, within 3 ppm |
+| trim | block runs, a 20 ns transient of the macro at mid code from the corner's recorded steady state, then the controller's Verilator bench on the model's running-carrier table for errors of -1000 to +1000 ppm in 100 ppm steps, then ACs of the macro at every coarse code of each band that those trims kept (`benches/coarse_bands.spice`) | trim_residual: each trim's final error against 2 GHz, within 3 ppm; coarse_step_kept (own): every coarse step at the kept bands, at most 150 ppm |
 | phase_noise | ACs of the macro with its resonator around the carrier at isel 4, 5 and 6, .noise of the tank and of pbias without KLU, then Leeson's form with the recorded steady swing plus the core current's noise through df/dI | phase_noise (at most -118 dBc/Hz at 100 kHz), phase_noise_stretch (-126) |
 
 The trim bench judges an absolute row, so its table is the carrier that the count sees: the
@@ -492,8 +492,12 @@ signoff's own check times and `time`.
 | unit_switch | extracted and schematic unit alone, code low and high | 2 AC | 1 | under 0.1 | DB-S |
 | fine_bank drawn checks | signoff's DRC, LVS and pex of the bank and the unit | | 1 | about 1 | P |
 | model_check | macro at every coarse code, then the banks alone | 1 op, 18 AC; 21 AC of the banks alone | 3 corners | 2.3 to 2.8 | X |
-| trim | macro from the steady record, banks alone, then the controller's bench at 21 errors | 10,000 points at 2 ps; 21 AC; 21 trims | 6 (3 corners, 3 fault reruns) | 10.8 to 11.5 | X |
+| trim | macro from the steady record, banks alone, the controller's bench at 21 errors, then the macro at every coarse code of the kept bands | 10,000 points at 2 ps; 21 AC; 21 trims; 17 AC a kept band, three bands | 6 (3 corners, 3 fault reruns) | 10.8 to 11.5, and 2.6 for the kept bands | X, KB |
 | phase_noise | macro at mid code with its resonator, two check circuits | 4 AC, 4 noise | 3 corners | 0.6 to 0.8 | Z |
+
+Run KB is signoff sim of trim at the three corners side by side on the cells of 81cf56e, with the
+kept bands' ACs added. At slow_cold the transient took 2.7 minutes and the 51 ACs of the kept
+bands 2.6 minutes (the run folder's file times).
 
 Run DB-S is signoff sim of tank_metal and unit_switch at typical on 6dd0f16's tree, each a few
 seconds. With the extracted bank in the macro (merged capacitors, commit 92c7aa0, typical, an
