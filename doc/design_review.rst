@@ -496,3 +496,9 @@ and of the benches of ``signoff/fine_bank.toml``.
      - None yet. The mode's damping comes from the core (doc/failures/low_frequency_mode.md),
        and the gm ratio gained by the lighter tank could pay for a smaller coupling MIM.
      - ``single_mode_extreme`` (pending).
+   * - 52
+     - Coarse steps at the bands that trims keep reach 194 ppm (band 0, slow_cold) and 157 ppm
+       (band 1, typical), since a lighter band pulls harder.
+     - high
+     - None within parallel units.
+     - ``coarse_step_kept`` (pending), doc/attempts/coarse_step_kept.md.

@@ -346,7 +346,8 @@ The faults checks caught all five planted faults.
 | single_mode_extreme (own) | exactly 1 | 1 | 2 (lightest tank, isel 7) | 1 | DB | pending |
 | coarse_range_up | at least 1024 ppm | 1095 | 1159 | 1035 | DB | met |
 | coarse_range_down | at least 1024 ppm | 1081 | 1123 | 1041 | DB | met |
-| coarse_step | at most 150 ppm | 134.2 to 137.4 | 138.3 to 146.3 | 128.4 to 130.5 | DB | met |
+| coarse_step (band 2) | at most 150 ppm | 134.2 to 137.4 | 138.3 to 146.3 | 128.4 to 130.5 | DB | met |
+| coarse_step_kept (own), every step at the kept bands | at most 150 ppm | 118.2 to 156.9 (bands 1 to 3) | 138.3 to 194.1 (bands 0 to 2) | 98.0 to 130.5 (bands 2 to 4) | KB | pending |
 | coarse_step_mismatch | at most 150 ppm | 131.0 to 138.7 (8 samples) | | | DB | met |
 | coarse step slow_cold over fast_hot (make corners) | | mean 1.10, largest over smallest 1.14 | | | DB | printed |
 | band_step (own) | 850 to 1400 ppm | 1156 to 1190 | 1141 to 1203 | 1165 to 1194 | DB | met |
@@ -396,6 +397,15 @@ without the injector (doc/bias_startup.md). rtl_bench with `coarse_keeps_last` c
 failures, and trim_residual with `coarse_unit_wide` had 16 of its 62 residuals outside 3 ppm, up
 to 195.5 ppm at slow_cold (all in run W). In fine_bank, `m3_island_small` gave 384 of Magic's markers outside the kit cells
 (drc_own), three for each of the 128 code stacks.
+
+coarse_step_kept holds the coarse steps at every band that the controller's band search keeps
+for resonator errors of -1000 to +1000 ppm. A lighter band pulls harder, so its steps exceed 150
+ppm at band 1 at typical and at bands 0 and 1 at slow_cold, where the untrimmed carrier runs
+about 1000 ppm low. The locked ranges hold the same units at band 2, and at slow_cold band 0
+steps 1.33 times harder than band 2 does, so parallel bank units cannot meet both. The row is
+pending after three recorded attempts, whose best gave 177.3 ppm at slow_cold
+(`doc/attempts/coarse_step_kept.md`). Its figures are from run KB (below), on the same cells as
+run DB.
 
 The band rows, the heaviest and lightest tanks, the swing margin, the amplitude drift and
 fine_sum are the project's own rows in `signoff/trimclock.toml`. gm_ratio_heaviest is the ratio

@@ -81,7 +81,7 @@ typical. Where a corner gives a range over codes, the range is shown. isel is 5 
 | Growing modes | every coarse code at isel 5 and 7, lightest and heaviest tanks | 1 | 1 | 1 | | schematic, M |
 | Coarse range up from mid code | spec at least 1024 | 1074 | 1098 | 1125 | ppm | schematic, M |
 | Coarse range down from mid code | spec at least 1024 | 1075 | 1080 | 1089 | ppm | schematic, M |
-| Coarse step | spec at most 150 | 133.7 | 133.7 to 138.0 | 142.5 | ppm | schematic, M |
+| Coarse step | every step at band 2, spec at most 150 | 133.7 | 133.7 to 138.0 | 142.5 | ppm | schematic, M |
 | Band step | | 1042 | 1083 to 1104 | 1146 | ppm | schematic, M |
 | Fine step | every code at coarse 0, 8, 16, spec 1.4 to 2.8 | 1.48 | 1.72 to 2.27 | 2.48 | ppm | schematic, M |
 | Fine step, drawn bank | every code at coarse 0, 8, 16 | 1.01 | 1.11 to 1.41 | 1.46 | ppm | extracted, D |
@@ -106,6 +106,10 @@ Notes on the table:
 
 - The running carrier sits 340, 475 and 624 ppm below the AC carrier at slow_cold, typical and
   fast_hot, a large-signal shift that the trim absorbs because it counts the running clock.
+- The coarse step is above 150 ppm at bands 0 and 1 at slow_cold (up to 194.1 ppm) and at band 1
+  at typical (up to 156.9 ppm), which fails the specification's 150 ppm and is on the pending
+  list. These are the bands that the band search keeps there, since a lighter band pulls harder
+  (schematic, run KB).
 - The conductance ratio at the heaviest tank misses 2 at slow_cold and typical. Only a fast die
   with a resonator well above nominal trims to that tank, and it is met at fast_hot.
 - The drawn fine bank's tank wiring cuts every unit's pulling by about a third, so the macro's
@@ -283,4 +287,5 @@ Phase noise against offset at the three corners, an estimate from .noise at the 
 | Z | signoff sim of phase_noise at each corner on commit 06b642e |
 | W | `.ci/run` on a fresh clone of commit 0cf46f5, every bench at every corner |
 | W1 | `make window` on the trim bench's tables of run W |
+| KB | signoff sim of trim at each corner on commit 5210adf, with the coarse steps at the kept bands |
 | X | signoff sim of model_check, trim and phase_noise at each corner on the tree of commit 399d6f8 (trim at typical with a 24 ns transient, at slow_cold and fast_hot with 20 ns) |
