@@ -458,9 +458,7 @@ The divider bench steps its input down from 400 to 25 mV on each tank node. The 
 exactly 4 down to 35 mV at typical and fast_hot and down to 25 mV, the smallest step, at
 slow_cold, and down to 35 mV at each crossing.
 
-The pending list (`signoff/pending`) gives the reason for each open row, and also lists the
-part that is not built yet: the drawn fine bank in the macro's fine rows, which stay on the
-schematic (see Fine bank layout).
+The pending list (`signoff/pending`) gives the reason for each open row.
 
 ## Run times
 

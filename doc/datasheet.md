@@ -7,7 +7,8 @@ buffer deliver clk_out to the chip's clock generator. Three thermometer-coded ca
 against the tester's 10 MHz reference. In the product the fused codes are loaded with no clock.
 
 The figures below are from the schematic netlists with kit devices, junction areas and estimated
-wire loads unless a row says extracted or model. Every figure names its run, and the runs are
+wire loads, with the drawn fine bank's extraction in the macro, unless a row says model. Rows
+marked extracted are those of the fine bank itself. Every figure names its run, and the runs are
 listed at the end.
 
 ## Block diagram
@@ -62,7 +63,8 @@ listed at the end.
 
 The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.71 V, -20 C, high resistors and
 capacitors) and fast_hot (ff, 1.89 V, 100 C, low resistors and capacitors). The resonator's
-motional frequency is tuned once, at typical, so that band 2, coarse 8 and fine 64 give a 2.000 GHz AC carrier.
+motional frequency is tuned once, at typical, so that the running macro at band 2, coarse 8 and
+fine 64 gives clk_out at 500 MHz.
 
 ## Electrical characteristics
 
@@ -71,57 +73,58 @@ typical. Where a corner gives a range over codes, the range is shown. isel is 5 
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source, run |
 |---|---|---|---|---|---|---|
-| Carrier, untrimmed, running | mid code | 1997.75 | 2000.18 | 2003.18 | MHz | schematic, S6 |
-| Output frequency | mid code, typical only | | 500.035 | | MHz | schematic, M |
-| Divide ratio | mid code | 4.0000 | 4.0001 | 4.0001 | | schematic, M |
-| Supply current | typical, 1.8 V, 27 C | | 2.48 | | mA | schematic, M |
-| Core current, both branches | mid code, other isel in the table below | 1197 | 1520 | 2242 | uA | schematic, N |
-| Conductance ratio, least over coarse codes | spec at least 2 | 2.45 | 2.77 | 2.84 | | schematic, M |
-| Conductance ratio, heaviest tank | band 4, coarse 16, fine 128 | 1.73 | 1.9995 | 2.11 | | schematic, M |
-| Growing modes | every coarse code at isel 5 and 7, lightest and heaviest tanks | 1 | 1 | 1 | | schematic, M |
-| Coarse range up from mid code | spec at least 1024 | 1074 | 1098 | 1125 | ppm | schematic, M |
-| Coarse range down from mid code | spec at least 1024 | 1075 | 1080 | 1089 | ppm | schematic, M |
-| Coarse step | every step at band 2, spec at most 150 | 133.7 | 133.7 to 138.0 | 142.5 | ppm | schematic, M |
-| Band step | | 1042 | 1083 to 1104 | 1146 | ppm | schematic, M |
-| Fine step | every code at coarse 0, 8, 16, spec 1.4 to 2.8 | 1.48 | 1.72 to 2.27 | 2.48 | ppm | schematic, M |
-| Fine step, drawn bank | every code at coarse 0, 8, 16 | 1.01 | 1.11 to 1.41 | 1.46 | ppm | extracted, D |
-| Fine span, least over coarse codes | spec at least 180 | 192 | 223 | 250 | ppm | schematic, M |
-| Fine span, drawn bank | coarse 8 | 155.7 | 168.9 | 178.0 | ppm | extracted, M |
-| Pushing | 1.71 to 1.89 V, mid code | 6.4 | 9.0 | 14.5 | ppm | schematic, M |
-| Start-up time constant | 10 mV kick, coarse 16, fine 128 | 85.6 | 91.0 | 109.3 | ns | schematic, M |
-| Bias start-up | supply ramps of 1 us and 1 ms | 0.60 | 0.68 | 0.89 | us | schematic, M |
-| Steady tank swing | peak differential, mid code | 0.408 | 0.493 | 0.595 | V | schematic, steady |
-| Divider swing margin | steady swing on a node over the least swing that divides by 4 | 7.04 | 7.04 | 8.50 | | schematic, M |
-| Amplitude drift | over 100 carrier cycles | 0.20 | 0.56 | 0.84 | % | schematic, M |
-| Trim residual | resonator errors of -1000 to +1000 ppm in 100 ppm steps, spec within 3 | -0.89 | -0.89 to 1.55 | 1.61 | ppm | model with the controller's bench, X |
-| Phase noise at 100 kHz | estimate, spec at most -118 | -102.65 | -99.86 | -97.55 | dBc/Hz | model, Z |
-| Phase noise at 100 kHz, thermal term alone | estimate | -126.34 | -125.14 | -123.33 | dBc/Hz | model, Z |
-| Carrier sensitivity to the core current | isel 4 to 6 | 996 | 1151 | 1117 | Hz/uA | schematic, Z |
-| Model agreement, offset against coarse code | spec within 10 | -0.053 | -0.040 to 0.048 | 0.070 | ppm | model and schematic, X |
-| Running carrier below the AC carrier | mid code, recorded swing | 333.8 | 476.8 | 618.9 | ppm | schematic transient and model, X |
-| Start-up time constant from the model | coarse 16, fine 128 | 82.6 | 87.2 | 105.1 | ns | model, X |
+| Carrier, untrimmed, running | mid code | 1997.93 | 1999.96 | 2002.50 | MHz | schematic, KB |
+| Output frequency | mid code, typical only | | 499.981 | | MHz | schematic, DB |
+| Divide ratio | mid code | 4.0000 | 4.0001 | 4.0002 | | schematic, DB |
+| Supply current | typical, 1.8 V, 27 C | | 2.48 | | mA | schematic, DB |
+| Core current, both branches | mid code, other isel in the table below | 1197 | 1520 | 2242 | uA | schematic, PN |
+| Conductance ratio, least over coarse codes | band 2, spec at least 2 | 2.76 | 3.02 | 3.03 | | schematic, DB |
+| Conductance ratio, heaviest tank | band 4, coarse 16, fine 128 | 1.92 | 2.16 | 2.22 | | schematic, DB |
+| Growing modes | every coarse code at isel 5 and 7, lightest and heaviest tanks | 1 | 1 | 2 | | schematic, DB |
+| Coarse range up from mid code | band 2, spec at least 1024 | 1035 | 1095 | 1159 | ppm | schematic, DB |
+| Coarse range down from mid code | band 2, spec at least 1024 | 1041 | 1081 | 1123 | ppm | schematic, DB |
+| Coarse step | every step at band 2, spec at most 150 | 128.4 | 134.2 to 137.4 | 146.3 | ppm | schematic, DB |
+| Band step | coarse 8, fine 64 | 1141 | 1156 to 1190 | 1203 | ppm | schematic, DB |
+| Fine step | every code at coarse 0, 8 and 16, band 2, extracted bank in the macro, spec 1.4 to 2.8 | 1.66 | 1.75 to 2.36 | 2.36 | ppm | extracted, DB |
+| Fine span, least over coarse codes | every coarse code, band 2, extracted bank in the macro, spec at least 180 | 218 | 230 | 234 | ppm | extracted, DB |
+| Pushing | 1.71 to 1.89 V, mid code | 7.0 | 9.5 | 14.2 | ppm | schematic, DB |
+| Start-up time constant | 10 mV kick, coarse 16, fine 128 | 79.2 | 80.6 | 92.0 | ns | schematic, DB |
+| Bias start-up | core current within 5% of final, after supply ramps of 1 us and 1 ms | 0.59 | 0.68 | 0.89 | us | schematic, DB |
+| Steady tank swing | peak differential, mid code, earlier tank | 0.408 | 0.493 | 0.595 | V | schematic, steady |
+| Divider swing margin | steady swing on a node over the least swing that divides by 4 | 7.04 | 7.04 | 8.50 | | schematic, DB |
+| Amplitude drift | over 100 carrier cycles | 0.26 | 0.27 | 0.96 | % | schematic, DB |
+| Trim residual | resonator errors of -1000 to +1000 ppm in 100 ppm steps, spec within 3 | -1.16 | -0.65 to 1.40 | 1.64 | ppm | model with the controller's bench, DB |
+| Phase noise at 100 kHz | estimate, spec at most -118 | -101.77 | -99.23 | -97.19 | dBc/Hz | model, DB |
+| Phase noise at 100 kHz, thermal term alone | estimate | -125.49 | -124.52 | -122.97 | dBc/Hz | model, PN |
+| Carrier sensitivity to the core current | isel 4 to 6 | 1102 | 1238 | 1166 | Hz/uA | schematic, PN |
+| Model agreement, offset against coarse code | spec within 10 | -0.072 | -0.061 to 0.060 | 0.076 | ppm | model and schematic, DB |
+| Running carrier below the AC carrier | mid code, recorded swing | 372.0 | 518.1 | 658.0 | ppm | schematic transient and model, KB |
+| Start-up time constant from the model | coarse 16, fine 128 | 76.2 | 76.8 | 87.7 | ns | model, KB |
 | Trim time | 10 MHz ref_clk | | 640.07 | | ms | logic bench, T1 |
 
 Notes on the table:
 
-- The running carrier sits 340, 475 and 624 ppm below the AC carrier at slow_cold, typical and
+- The running carrier sits 372, 518 and 658 ppm below the AC carrier at slow_cold, typical and
   fast_hot, a large-signal shift that the trim absorbs because it counts the running clock.
 - The coarse step is above 150 ppm at bands 0 and 1 at slow_cold (up to 194.1 ppm) and at band 1
   at typical (up to 156.9 ppm), which fails the specification's 150 ppm and is on the pending
   list. These are the bands that the band search keeps there, since a lighter band pulls harder
   (schematic, run KB).
-- The conductance ratio at the heaviest tank misses 2 at slow_cold and typical. Only a fast die
-  with a resonator well above nominal trims to that tank, and it is met at fast_hot.
-- The drawn fine bank's tank wiring cuts every unit's pulling by about a third, so the macro's
-  fine rows stay on the schematic until the bank is redrawn.
+- The conductance ratio at the heaviest tank misses 2 at slow_cold. Only a fast die with a
+  resonator well above nominal trims to that tank.
+- Two modes grow at the lightest tank (band 0, coarse 0, fine 0) at isel 7 and slow_cold (run
+  DB), where the low-frequency crossing at 447 MHz has -0.007 mS (signoff sim of tank_extra on
+  commit 6dd0f16, the same cells). Every other tank and setting grows the carrier alone.
+- The steady tank swing is the record of `make steady` on the earlier tank with the fixed tank
+  MIM and the schematic fine bank, from which the system, divider and trim benches start.
 - Phase noise is an estimate from .noise at the operating point in Leeson's form, since ngspice
   has no periodic noise analysis: the noise current across the tank at the carrier, into the
   impedance from the tank's susceptance slope with its real part at zero, over the recorded
   steady swing, plus the core current's noise (the noise of pbias times the source devices' gm)
   through the carrier's sensitivity to that current. The second term sets the total and misses
-  the specification's -118 dBc/Hz by 15 to 21 dB, since pbias is not filtered.
-- The model's start-up time constant is the first-order value from the conductance ratio, about
-  4% below the startup bench's fit at every corner.
+  the specification's -118 dBc/Hz by 16 to 21 dB, since pbias is not filtered.
+- The model's start-up time constant is the first-order value from the conductance ratio, 4 to
+  5% below the startup bench's fit at every corner.
 
 ## Core current setting
 
@@ -130,7 +133,9 @@ fine 64), the drain current of both core devices at the operating point, the neg
 conductance over the resonator's conductance at the AC carrier, and the number of growing modes.
 The modes are counted as the tank benches count them, as crossings of the negative real axis by
 the tank admittance from 1 kHz to 10 GHz at 200 points a decade. Each cell gives typical /
-slow_cold / fast_hot (schematic, run N).
+slow_cold / fast_hot, measured in run N on the earlier tank with the fixed MIM and the schematic
+fine bank. The present tank is lighter and gives higher ratios (run DB: least over the coarse
+codes 2.76 to 3.03 at isel 5).
 
 | isel | Nominal core current (uA) | Core current (uA) | Conductance ratio | Growing modes |
 |---|---|---|---|---|
@@ -145,9 +150,10 @@ slow_cold / fast_hot (schematic, run N).
 
 - At isel 5 the ratio and the carrier equal those of tank_ac at coarse 8 (3.234 and
   2001.13 MHz at typical, run V), which checks the bench against the one that CI runs.
-- A ratio of at least 2, the specification's limit, needs isel 4 or more at every corner, and
-  isel 3 gives 1.79 to 1.95. The default, isel 5, leaves 2.91 to 3.28 at mid code, and the
-  least over the coarse codes is 2.45 to 2.84 (run M).
+- On the earlier tank, a ratio of at least 2, the specification's limit, needed isel 4 or more
+  at every corner, and isel 3 gave 1.79 to 1.95 (run N). The default, isel 5, gave 2.91 to 3.28
+  at mid code there (run N), and gives at least 2.76 over the coarse codes on the present tank
+  (run DB).
 - At isel 2 the ratio is just above 1, and the log sweep, whose points lie 2.3 MHz apart near
   2 GHz, misses the crossing. With the narrow sweep's points added the count is 1 (in
   parentheses), so the resonator mode grows there too, with little margin.
@@ -276,9 +282,7 @@ Phase noise against offset at the three corners, an estimate from .noise at the 
 | Run | What was run |
 |---|---|
 | M | `.ci/run` on a fresh clone of commit 00ec67d |
-| D | `make drawn-fine` on the layout of commit e90791b, the rest of the macro schematic |
 | T1 | The controller's logic bench (rtl_bench) as recorded in the README's trim sequence, which does not name the commit |
-| S6 | signoff sim of system at each corner on commit 6da6645, each corner from its own steady record |
 | steady | `make steady` on the cells of commit 5182d5e |
 | N | signoff sim of isel (`benches/long.toml`) at each corner, one at a time, on commit 0c5ccfe |
 | R | signoff sim of fine_ac at typical on commit 67b42ad |
@@ -287,5 +291,7 @@ Phase noise against offset at the three corners, an estimate from .noise at the 
 | Z | signoff sim of phase_noise at each corner on commit 06b642e |
 | W | `.ci/run` on a fresh clone of commit 0cf46f5, every bench at every corner |
 | W1 | `make window` on the trim bench's tables of run W |
-| KB | signoff sim of trim at each corner on commit 5210adf, with the coarse steps at the kept bands |
+| DB | `.ci/run` on a fresh clone of commit df431b8 with an empty HOME, the drawn fine bank's extraction in the macro |
+| KB | signoff sim of trim at each corner on commit 5210adf, with the coarse steps at the kept bands; the model's start-up time constant is `Model.startup_tau` of `model/tank.py` on the same runs' block runs |
+| PN | signoff sim of phase_noise at each corner on commit 2c73f82 |
 | X | signoff sim of model_check, trim and phase_noise at each corner on the tree of commit 399d6f8 (trim at typical with a 24 ns transient, at slow_cold and fast_hot with 20 ns) |
