@@ -170,7 +170,9 @@ def circuit_lines(run_deck):
 
 def coarse_bands_deck(run_deck, bands, starts):
     """The run's circuit with the control block of benches/coarse_bands.spice at the given bands,
-    each swept from the given carrier estimate at coarse 0."""
+    each code's window placed on its carrier estimate in `starts` (17 a band, in band order)."""
+    if len(starts) != COARSE_CODES * len(bands):
+        raise TrimError(f"{len(starts)} carrier estimates for {len(bands)} bands")
     return "\n".join(["coarse steps at the kept bands"] + circuit_lines(run_deck)
                      + [".control", "compose kept values " + " ".join(str(band) for band in bands),
                         "compose start values " + " ".join(f"{hz:.6e}" for hz in starts), ".endc",
@@ -190,7 +192,7 @@ def coarse_steps_at(folder, model, bands):
     """Run the macro at every coarse code of each band and return each band's steps in ppm."""
     work = Path(folder) / "coarse_bands"
     work.mkdir(exist_ok=True)
-    starts = [model.carrier(band, 0, REFERENCE[2]) for band in bands]
+    starts = [model.carrier(band, code, REFERENCE[2]) for band in bands for code in range(COARSE_CODES)]
     alone.ngspice(work, coarse_bands_deck(Path(folder) / "run.sp", bands, starts), "coarse_bands_done",
                   error=TrimError)
     steps = {}

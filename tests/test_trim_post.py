@@ -139,9 +139,12 @@ def test_circuit_keeps_every_line_outside_the_controls(tmp_path):
     assert lines == [".include /kit/models.spice", f".include {tmp_path.resolve() / 'cells.spice'}",
                      "xres res_p res_n bvd vkick=1", "iblock_probe res_n res_p dc 0 ac 1",
                      ".options method=trap", ".param vdd=1.8"]
-    deck = trim.coarse_bands_deck(tmp_path / "run.sp", [0, 1], [2.0031e9, 2.0008e9])
-    assert "compose kept values 0 1\ncompose start values 2.003100e+09 2.000800e+09\n.endc" in deck
+    starts = [2.0031e9 - 3e5 * code for code in range(17)] + [2.0008e9] * 17
+    deck = trim.coarse_bands_deck(tmp_path / "run.sp", [0, 1], starts)
+    assert "compose kept values 0 1\ncompose start values 2.003100e+09 2.002800e+09 " in deck
     assert deck.rstrip().endswith(".end")
+    with pytest.raises(trim.TrimError):
+        trim.coarse_bands_deck(tmp_path / "run.sp", [0, 1], starts[:17])
 
 
 @pytest.mark.parametrize("text", [
