@@ -333,8 +333,10 @@ the controller's rows (logic benches and the stock flow) and the model's rows (t
 on block simulations of the same netlists). All figures are from run DB, `.ci/run` on a fresh
 clone of commit df431b8 with an empty HOME. It ended SIGNOFF OPEN for fine_bank and SIGNOFF FAIL
 for trimclock, for one reason only: gm_ratio_mismatch was met and its row was still on the
-pending list. The row was removed in the next commit, and no full CI run was made on that commit.
-The faults checks caught all five planted faults.
+pending list. The row was removed in the next commit. Run KC, `.ci/run` on a fresh clone of commit 289fec3
+with an empty HOME and the same cells, ended SIGNOFF OPEN for both configurations and gave the
+same figure as run DB for every row of the table, with coarse_step_kept's figures equal to run
+KB's. The faults checks of both runs caught all five planted faults.
 
 | Row | Limit | typical | slow_cold | fast_hot | Run | Status |
 |---|---|---|---|---|---|---|
@@ -374,9 +376,12 @@ The faults checks caught all five planted faults.
 | tank_metal (own, fine_bank) | at most 200 fF | 330.6 | | | DB | pending, extracted |
 | lvs_own, drc_own (own, fine_bank) | 0 | 0, 0 | | | DB | met |
 
-Run DB took 87.7 minutes of wall time and 520 CPU-minutes on 8 cores (31,039 s of user time,
-`/usr/bin/time` around `.ci/run`), over CI's budget of 50 minutes and 350 CPU-minutes (ci_budget
-on the pending list). The earlier run W, on the schematic bank, follows.
+Run KC took 51.4 minutes of wall time and 275 CPU-minutes (16,237 s of user and 240 s of system
+time, `/usr/bin/time` around `.ci/run`) on 8 cores with no other run on the machine: 35.0 minutes
+in trimclock's spec check and 12.9 in its faults check. That is over CI's budget of 50 minutes
+(ci_budget on the pending list). Run DB took 87.7 minutes of wall time and 520 CPU-minutes on 8
+cores (31,039 s of user time) on a machine shared with other runs. The earlier run W, on the
+schematic bank, follows.
 
 Run W took 91.4 minutes of wall time and 520 CPU-minutes on 8 cores (31,051 s of user and
 160 s of system time, read by `/usr/bin/time` around `.ci/run`): 1.2 minutes of pytest, about
