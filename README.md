@@ -378,8 +378,9 @@ KB's. The faults checks of both runs caught all five planted faults.
 
 Run KC took 51.4 minutes of wall time and 275 CPU-minutes (16,237 s of user and 240 s of system
 time, `/usr/bin/time` around `.ci/run`) on 8 cores with no other run on the machine: 35.0 minutes
-in trimclock's spec check and 12.9 in its faults check. That is over CI's budget of 50 minutes
-(ci_budget on the pending list). Run DB took 87.7 minutes of wall time and 520 CPU-minutes on 8
+in trimclock's spec check and 12.9 in its faults check. Run KD, the same on a fresh clone of
+commit 12c9b8e, took 49.95 minutes and 253 CPU-minutes (31.9 and 15.3 minutes in the two checks).
+CI's budget of 50 minutes is therefore at its edge, and ci_budget stays on the pending list. Run DB took 87.7 minutes of wall time and 520 CPU-minutes on 8
 cores (31,039 s of user time) on a machine shared with other runs. The earlier run W, on the
 schematic bank, follows.
 
